@@ -5,7 +5,7 @@ export TMPDIR := /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all deps logic sim plots test pytest signoff clean
+.PHONY: all deps logic layout sim plots test pytest signoff clean
 
 all: logic
 
@@ -13,6 +13,17 @@ logic: build/tamset_logic.spice
 
 deps:
 	python3 -m pip install -q --root-user-action=ignore pytest numpy matplotlib
+
+DRAWN := tamset_ota tamset_cmfb tamset_caps
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+# each script changes into build/layout itself, so its top cell keeps its own name
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	test -s $@
 
 build/tamset_logic.spice: rtl/tamset_test.sv flow/synth.tcl flow/logic_spice.py
 	mkdir -p build
@@ -34,10 +45,10 @@ plots: deps
 pytest: deps
 	python3 -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-test: logic pytest signoff
+test: logic layout pytest signoff
 
 clean:
 	rm -rf build
