@@ -56,10 +56,4 @@ xm19 cmc p2b cmc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 p
 * half of xm16, takes back its channel charge as p2b rises
 xm20 cmc p2 cmc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads, estimates
-cw1 cmc vss 10f
-cw2 outsp vss 3f
-cw3 outsn vss 3f
-cw4 cmsp vss 3f
-cw5 cmsn vss 3f
 .ends
