@@ -129,7 +129,7 @@ track $track_y(vcmref) -11.4 11.4
 track $track_y(cmc) -3.5 3.5
 track $track_y(n_p2b) -13.5 13.5
 track $track_y(n_p2) -12.9 12.9
-track $track_y(n_p1) -11.0 11.0
+track $track_y(n_p1) -13.3 13.3
 track $track_y(vss) -12.0 12.0
 track $track_y(p_p2) -12.9 12.9
 track $track_y(p_p2b) -13.5 13.5
@@ -181,11 +181,14 @@ device xc4 $mim -16.885 18.125 1 w 9.85 l 9.85
 
 # bottom plates run up on met3 into the plate. The top plates change to met4 below the gate
 # tracks, because a met3 line over p1b put 0.15 fF from p1b onto cmc.
+# The cms route also runs down to the p1 track and midway between the p2 and p2b lines, so
+# that each phase and its complement couple equally onto cms. Unequal coupling there moved
+# held phase 2 of the stage 0.4 mV further from vcm at ss_cold.
 foreach side {1 -1} {
-    foreach net {cmc cms} x {2.5 13.0} {
+    foreach net {cmc cms} x {2.5 12.95} bottom [list $track_y(cmc) $track_y(n_p1)] {
         set x [expr {$side * $x}]
         via2 $x $track_y($net)
-        rect metal3 [expr {$x - 0.2}] $track_y($net) [expr {$x + 0.2}] 9.0
+        rect metal3 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] 9.0
         via3 $x 9.0
         rect metal4 [expr {$x - 0.3}] 9.0 [expr {$x + 0.3}] 13.9
     }
