@@ -1,17 +1,13 @@
-* held-phase stage: the blocks of tamset wired as in its top level, with loop probes at the OTA
-* inputs and at cmc, and the nodes that float at DC held through 1 MH inductors. The wiring must
-* follow netlist/tamset.spice.
+* held-phase stage: the analog blocks of tamset wired as in its top level, with loop probes at
+* the OTA inputs and at cmc, and the nodes that float at DC held through 1 MH inductors. The
+* deck adds the logic, or sources in its place. tests/test_wiring.py compares the instances
+* with netlist/tamset.spice.
 
-* inputs at vcm, logic in reset
+* inputs at vcm
 vinp vip_s vcm dc 0
 vinn vin_s vcm dc 0
-vrst rst_s 0 dc 0
-vten ten_s 0 dc 0
-vsel1 sel1_s 0 dc 0
-vsel0 sel0_s 0 dc 0
 
 * stage
-xlogic vdd 0 clk rst_n test_en test_sel1 test_sel0 clk_gated sel_norm sel_short sel_force sense tamset_logic
 xclk vdd 0 clk_gated p1 p1b p1e p1eb p2 p2b tamset_clkgen
 xbias vdd 0 iref vbn vbnc vbp vbpc vcmref tamset_bias
 xota vdd 0 tn_ota tp_ota vop von cmc_ota vbn vbnc vbp vbpc tamset_ota
@@ -39,3 +35,8 @@ vhold_tp hold_tp 0 dc 0.9
 vhold_tn hold_tn 0 dc 0.9
 vhold_b1p hold_b1p 0 dc 0.9
 vhold_b1n hold_b1n 0 dc 0.9
+
+* fifteen periods, then a step that holds phase 1 where the analysis asks for it
+* every transient starts with clk low, because a start with clk high failed its first time step at ss_hot
+vclk clk_a 0 dc 0 pulse(0 {vdd} 0 0.2n 0.2n 99.8n 200n 15)
+vclk_hold clk_s clk_a dc 0 pwl(0 0 3000n 0 3000.2n 0)

@@ -1,0 +1,81 @@
+* held operating point of the phase in $phase, for the .control block of a held-phase deck.
+* The deck sets vsup and cmc_default first and includes this inside its loop over phases.
+
+* the phase under test is held from 2900 ns (phase 2) or 3000 ns (phase 1) and read 150 ns into it
+if $phase = 2
+  alter @vclk_hold[pwl] = [ 0 0 3000n 0 3000.2n 0 ]
+  alter vclk_hold dc = 0
+  set p1_rail = 0
+  set p2_rail = $vsup
+  set stop = 3050n
+else
+  alter @vclk_hold[pwl] = [ 0 0 3000n 0 3000.2n $vsup ]
+  alter vclk_hold dc = $vsup
+  set p1_rail = $vsup
+  set p2_rail = 0
+  set stop = 3150n
+end
+alter vhold_cmc dc = $cmc_default
+alter vhold_tp dc = 0.9
+alter vhold_tn dc = 0.9
+alter vhold_b1p dc = 0.9
+alter vhold_b1n dc = 0.9
+tran 0.2n $stop 0 2n
+
+* hold the floating nodes at their transient levels
+let last = length(time) - 1
+let cmc_held = v(cmc)[last]
+let tp_held = v(tp)[last]
+let tn_held = v(tn)[last]
+let b1p_held = v(b1p)[last]
+let b1n_held = v(b1n)[last]
+let cm_target = (v(vop)[last] + v(von)[last])/2
+let tran_cm_mv = 1000*(cm_target - v(vcm)[last])
+echo "output common mode at the end of the transient $&tran_cm_mv mV from vcm"
+set tranplot = $curplot
+alter vhold_cmc dc = cmc_held
+alter vhold_tp dc = tp_held
+alter vhold_tn dc = tn_held
+alter vhold_b1p dc = b1p_held
+alter vhold_b1n dc = b1n_held
+
+* with cmc held the output common mode has no feedback at DC, and 1 mV at cmc moves it by
+* volts, so cmc is trimmed by secant steps until the outputs sit where the transient left them
+op
+let cm_now = (v(vop) + v(von))/2
+set opplot = $curplot
+setplot const
+let cmc_low = {$tranplot}.cmc_held
+let cm_goal = {$tranplot}.cm_target
+let error_low = {$opplot}.cm_now - cm_goal
+let cmc_high = cmc_low + 1e-4
+repeat 8
+  alter vhold_cmc dc = cmc_high
+  op
+  let cm_now = (v(vop) + v(von))/2
+  set opplot = $curplot
+  setplot const
+  let error_high = {$opplot}.cm_now - cm_goal
+  if abs(error_high - error_low) < 1e-9
+    break
+  end
+  let cmc_next = cmc_high - error_high*(cmc_high - cmc_low)/(error_high - error_low)
+  let cmc_low = cmc_high
+  let error_low = error_high
+  let cmc_high = cmc_next
+end
+alter vhold_cmc dc = cmc_high
+op
+
+* operating point of the held phase
+print v(vop) v(von) v(vcm) v(cmc) v(tp) v(tn) v(p1) v(p1e) v(p2)
+let op_cm_mv = 1000*abs((v(vop) + v(von))/2 - v(vcm))
+let op_cmc_mv = 1000*abs(v(cmc) - {$tranplot}.cmc_held)
+let op_p1_pct = 100*abs(v(p1) - $p1_rail)/$vsup
+let op_p1e_pct = 100*abs(v(p1e) - $p1_rail)/$vsup
+let op_p2_pct = 100*abs(v(p2) - $p2_rail)/$vsup
+echo "op_cm_mv = $&op_cm_mv"
+echo "op_cmc_mv = $&op_cmc_mv"
+echo "op_phase_pct = $&op_p1_pct"
+echo "op_phase_pct = $&op_p1e_pct"
+echo "op_phase_pct = $&op_p2_pct"
