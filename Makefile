@@ -5,7 +5,7 @@ export TMPDIR := /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all deps logic layout sim plots test pytest signoff clean
+.PHONY: all deps logic layout layout-plots sim plots crossings sfdr61 test pytest signoff clean
 
 all: logic
 
@@ -41,6 +41,22 @@ plots: deps
 	python3 -m tamset.plot stage $(RUN)/stage/tt/stage.dat doc/plots/stage_tt.png "schematic, tt, signoff run at $$(git rev-parse --short HEAD)"
 	python3 -m tamset.plot settle $(RUN)/settle/ss_hot/settle.dat doc/plots/settle_ss_hot.png "schematic, ss_hot, signoff run at $$(git rev-parse --short HEAD)"
 	python3 -m tamset.plot sfdr $(RUN)/sfdr/ss_hot/sfdr.dat doc/plots/sfdr_ss_hot.png "schematic, ss_hot, signoff run at $$(git rev-parse --short HEAD)"
+
+layout-plots: deps layout
+	mkdir -p doc/plots
+	for cell in $(DRAWN); do python3 flow/layout_png.py build/layout/$$cell.gds doc/plots/layout_$${cell#tamset_}.png || exit 1; done
+
+# once outside CI: each block's shortest bench at the crossings of the specification's ranges
+crossings: deps logic
+	mkdir -p build
+	signoff run signoff/crossings/tamset_crossings.toml 2>&1 | tee build/crossings.log
+
+# SFDR with the tone in bin 61 of 128, outside CI
+sfdr61: deps logic layout
+	mkdir -p build
+	for corner in tt ss_hot; do \
+		signoff sim signoff/tamset.toml sfdr --corner $$corner --at tone_bin=61 --out build/signoff/sfdr61_$$corner || exit 1; \
+	done 2>&1 | tee build/sfdr61.log
 
 pytest: deps
 	python3 -m pytest -q tests

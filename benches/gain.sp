@@ -26,13 +26,14 @@ option klu
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(vop) v(von) v(vip_s) v(vin_s) v(xdut.p1) v(xdut.p1e) v(xdut.p2)
+save v(vop) v(von) v(vip_s) v(vin_s) v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(clk)
 tran 0.1n 2.05u 0 1n
 let vod = v(vop) - v(von)
 let vid = v(vip_s) - v(vin_s)
 let p1 = v(xdut.p1)
 let p1e = v(xdut.p1e)
 let p2 = v(xdut.p2)
-wrdata gain.dat vod vid p1 p1e p2
+let clk = v(clk)
+wrdata gain.dat vod vid p1 p1e p2 clk
 .endc
 .end

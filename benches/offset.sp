@@ -27,17 +27,18 @@ option klu
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(vop) v(von) v(vip_s) v(vin_s) v(atp) v(atn) v(xdut.sense) v(xdut.p1) v(xdut.p1e) v(xdut.p2) @m.xdut.xota.xm3.msky130_fd_pr__nfet_01v8[id]
+save v(vop) v(von) v(vip_s) v(vin_s) v(atp) v(atn) v(xdut.sense) v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(clk) i(vdd)
 tran 0.1n 5.2u 0 1n
 let vod = v(vop) - v(von)
 let vid = v(vip_s) - v(vin_s)
 let voc = (v(vop) + v(von))/2
-let itail = @m.xdut.xota.xm3.msky130_fd_pr__nfet_01v8[id]
+let isupply = -i(vdd)
 let vbus = v(atp) - v(atn)
 let sense = v(xdut.sense)
 let p1 = v(xdut.p1)
 let p1e = v(xdut.p1e)
 let p2 = v(xdut.p2)
-wrdata offset.dat vod vid voc itail vbus sense p1 p1e p2
+let clk = v(clk)
+wrdata offset.dat vod vid voc isupply vbus sense p1 p1e p2 clk
 .endc
 .end

@@ -27,13 +27,14 @@ option klu
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(vop) v(von) v(vip_s) v(vin_s) v(xdut.p1) v(xdut.p1e) v(xdut.p2)
+save v(vop) v(von) v(vip_s) v(vin_s) v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(clk)
 tran 0.1n 3.2u 0 0.5n
 let vod = v(vop) - v(von)
 let vid = v(vip_s) - v(vin_s)
 let p1 = v(xdut.p1)
 let p1e = v(xdut.p1e)
 let p2 = v(xdut.p2)
-wrdata settle.dat vod vid p1 p1e p2
+let clk = v(clk)
+wrdata settle.dat vod vid p1 p1e p2 clk
 .endc
 .end

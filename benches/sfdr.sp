@@ -1,4 +1,4 @@
-tamset SFDR, 1.4 Vpp differential output sine in bin 13 of 128 coherent samples
+tamset SFDR, 1.4 Vpp differential output sine coherent over 128 samples
 .include $ROOT/netlist/tamset.spice
 .include $ROOT/build/tamset_logic.spice
 .include $ROOT/benches/supplies.inc
@@ -13,9 +13,12 @@ vten ten_s 0 0
 vsel1 sel1_s 0 0
 vsel0 sel0_s 0 0
 
-* 13/128 of 5 MHz, 0.35 Vpp differential at the input
-vinp vip_s vcm sin(0 0.0875 507.8125k)
-vinn vin_s vcm sin(0 -0.0875 507.8125k)
+* tone in bin 13 of 128 at 5 MS/s, 0.35 Vpp differential at the input; make sfdr61 moves it
+.param tone_bin=13
+vinp vip_s vcm sin(0 0.0875 {tone_bin*5e6/128})
+vinn vin_s vcm sin(0 -0.0875 {tone_bin*5e6/128})
+vtone tone 0 dc {tone_bin}
+rtone tone 0 1meg
 
 .ic v(xdut.cmc)={cmc_start} v(xdut.tp)=0.9 v(xdut.tn)=0.9 v(xdut.b1p)=0.9 v(xdut.b1n)=0.9
 
@@ -26,16 +29,19 @@ option klu
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(vop) v(von) v(vip_s) v(vin_s) v(xdut.p1) v(xdut.p1e) v(xdut.p2) @m.xdut.xota.xm3.msky130_fd_pr__nfet_01v8[id]
+save v(vop) v(von) v(vip_s) v(vin_s) v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(clk) i(vdd)
 * a pre-roll of 4 us, the record of 128 periods and one more period to show the pre-roll settled
 tran 0.1n 29.85u 0 1n
+let bin = @vtone[dc]
+echo "tone_bin = $&bin"
 let vod = v(vop) - v(von)
 let vid = v(vip_s) - v(vin_s)
 let voc = (v(vop) + v(von))/2
-let itail = @m.xdut.xota.xm3.msky130_fd_pr__nfet_01v8[id]
+let isupply = -i(vdd)
 let p1 = v(xdut.p1)
 let p1e = v(xdut.p1e)
 let p2 = v(xdut.p2)
-wrdata sfdr.dat vod vid voc itail p1 p1e p2
+let clk = v(clk)
+wrdata sfdr.dat vod vid voc isupply p1 p1e p2 clk
 .endc
 .end

@@ -29,14 +29,14 @@ option klu
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(vop) v(von) v(vcm) v(xdut.p1) v(xdut.p1e) v(xdut.p2) @m.xdut.xota.xm3.msky130_fd_pr__nfet_01v8[id]
+save v(vop) v(von) v(vcm) v(xdut.p1) v(xdut.p1e) v(xdut.p2) i(vdd)
 tran 0.1n 12u 0 2n
 let voc = (v(vop) + v(von))/2
 let vcm = v(vcm)
-let itail = @m.xdut.xota.xm3.msky130_fd_pr__nfet_01v8[id]
+let isupply = -i(vdd)
 let p1 = v(xdut.p1)
 let p1e = v(xdut.p1e)
 let p2 = v(xdut.p2)
-wrdata startup.dat voc vcm itail p1 p1e p2
+wrdata startup.dat voc vcm isupply p1 p1e p2
 .endc
 .end

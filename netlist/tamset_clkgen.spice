@@ -1,10 +1,20 @@
 .subckt tamset_clkgen vdd vss clk p1 p1b p1e p1eb p2 p2b
 
-* input buffer
-* small load on the logic's clock gate
-xclk_bar_n clk_bar clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* input delay, so that every phase lags clk and the next stage's gate has opened before p2 falls
+* long channel sets the delay, small load on the logic's clock gate
+xclk_delay_an clk_delay_a clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * twice the nmos for equal edges
-xclk_bar_p clk_bar clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclk_delay_ap clk_delay_a clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* long channel sets the delay
+xclk_delay_n clk_delay clk_delay_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* twice the nmos for equal edges
+xclk_delay_p clk_delay clk_delay_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* input buffer
+* minimum, drives the clk_bar and clk_buf gates
+xclk_bar_n clk_bar clk_delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* twice the nmos for equal edges
+xclk_bar_p clk_bar clk_delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * minimum, drives one nand input
 xclk_buf_n clk_buf clk_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * twice the nmos for equal edges
@@ -171,6 +181,7 @@ cw_p1e p1e vss 15f
 cw_p1eb p1eb vss 15f
 cw_p2 p2 vss 20f
 cw_p2b p2b vss 20f
+cw_clk_delay clk_delay vss 2f
 cw_nand1 nand1 vss 2f
 cw_nand2 nand2 vss 2f
 cw_early1 early1 vss 2f

@@ -61,6 +61,32 @@ def value_at(time, signal, when):
     return np.interp(when, time, np.asarray(signal, dtype=float))
 
 
+def period_mean(time, signal, period, inside):
+    """Mean of the signal over the whole period that contains each of the given times.
+
+    Periods start at whole multiples of the period, where the bench clock's edges put the
+    simulator's own time points, so the trapezoid sum is the charge that the simulator
+    integrated and the ringing of a source current between points cancels out.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    means = []
+    for moment in np.atleast_1d(np.asarray(inside, dtype=float)):
+        start = math.floor(moment / period + 1e-9) * period
+        stop = start + period
+        if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
+            raise MeasurementError("period outside the record")
+        inner = (time > start) & (time < stop)
+        edges_time = np.array([start, stop])
+        edges_value = np.interp(edges_time, time, signal)
+        points = np.concatenate([[start], time[inner], [stop]])
+        values = np.concatenate([[edges_value[0]], signal[inner], [edges_value[1]]])
+        if points.size < 3:
+            raise MeasurementError("period holds no simulator time point")
+        means.append(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)) / period)
+    return np.array(means)
+
+
 def settling_error_pct(time, signal, edge, delay, final):
     """Error of the signal a delay after an edge, as a share of the final value."""
     if final == 0:

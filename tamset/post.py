@@ -17,6 +17,7 @@ from tamset.measure import MeasurementError
 FULL_SCALE = 1.4
 GAIN = 4.0
 SFDR_RECORD_START = 4e-6
+CLOCK_PERIOD = 200e-9
 
 
 def run_folder():
@@ -51,7 +52,10 @@ def transient_cpu_seconds(folder):
 
 def phase_edges(table, vdd):
     half = vdd / 2
-    return {
+    edges = {}
+    if "clk" in table:
+        edges["clk_rise"] = measure.crossings(table["time"], table["clk"], half, rising=True)
+    return edges | {
         "p1_rise": measure.crossings(table["time"], table["p1"], half, rising=True),
         "p1_fall": measure.crossings(table["time"], table["p1"], half, rising=False),
         "p1e_fall": measure.crossings(table["time"], table["p1e"], half, rising=False),
@@ -72,13 +76,18 @@ def following(times, after):
 def end_of_phase2_samples(table, edges, start, stop):
     """Differential output at the end of each amplifying phase, with the input sampled before it.
 
-    The output is read 1 ns before p2 falls, when the next stage has already opened its
-    gate and the loop still holds; the input is read where p1e fell, the sampling instant.
+    The output is read where clk rises, the instant at which the next stage opens its
+    sampling gate, while the loop still holds; the input is read where p1e fell, the
+    sampling instant.
     """
     sample_fall = edges["p1e_fall"][(edges["p1e_fall"] > start) & (edges["p1e_fall"] < stop)]
     if sample_fall.size == 0:
         raise MeasurementError("no sampling instant in the record")
-    read = following(edges["p2_fall"], sample_fall) - 1e-9
+    if "clk_rise" not in edges:
+        raise MeasurementError("the record has no clk column")
+    read = following(edges["clk_rise"], sample_fall)
+    if np.any(read > following(edges["p2_fall"], sample_fall)):
+        raise MeasurementError("p2 fell before clk rose")
     vid = measure.value_at(table["time"], table["vid"], sample_fall)
     vod = measure.value_at(table["time"], table["vod"], read)
     return sample_fall, read, vid, vod
@@ -95,9 +104,33 @@ def clock_figures(edges, prefix=""):
     emit(prefix + "nonoverlap_max_ns", gaps.max() * 1e9)
 
 
+def output_valid(table, edges, vdd):
+    """Delays from clk rising to p2 falling and to the next stage's sampling gate opening.
+
+    The next stage samples while clk is low, and its gate is open once both of its devices
+    are off, so the later of ns falling and nsb rising counts. The stage output is valid
+    until p2 falls, so the gate must open first.
+    """
+    half = vdd / 2
+    time = table["time"]
+    clk_rise = measure.crossings(time, table["clk"], half, rising=True)
+    clk_rise = clk_rise[(clk_rise > 100e-9) & (clk_rise < time[-1] - 50e-9)]
+    if clk_rise.size == 0:
+        raise MeasurementError("no clk rising edge in the record")
+    p2_fall = following(edges["p2_fall"], clk_rise) - clk_rise
+    gate_n = following(measure.crossings(time, table["ns"], half, rising=False), clk_rise) - clk_rise
+    gate_p = following(measure.crossings(time, table["nsb"], half, rising=True), clk_rise) - clk_rise
+    gate_open = np.maximum(gate_n, gate_p)
+    if p2_fall.max() > 50e-9 or gate_open.max() > 50e-9:
+        raise MeasurementError("an edge is missing after clk rose")
+    emit("p2_fall_delay_ns", p2_fall.min() * 1e9)
+    emit("sample_open_delay_ns", gate_open.max() * 1e9)
+    emit("valid_margin_ns", (p2_fall - gate_open).min() * 1e9)
+
+
 def stage():
     folder = run_folder()
-    table = measure.read_table(folder / "stage.dat", ["time", "vod", "vid", "p1", "p1e", "p2"])
+    table = measure.read_table(folder / "stage.dat", ["time", "vod", "vid", "p1", "p1e", "p2", "clk", "ns", "nsb"])
     edges = phase_edges(table, supply())
     _, _, vid, vod = end_of_phase2_samples(table, edges, 800e-9, 3200e-9)
     if vid.size != 12:
@@ -107,12 +140,13 @@ def stage():
         print(f"sample {number}: vid {vin:+.5f} V  vod {vout:+.5f} V")
     emit("error_pct", error.max())
     clock_figures(edges)
+    output_valid(table, edges, supply())
     emit("cpu_s_per_us", transient_cpu_seconds(folder) / (table["time"][-1] * 1e6))
 
 
 def settle():
     folder = run_folder()
-    table = measure.read_table(folder / "settle.dat", ["time", "vod", "vid", "p1", "p1e", "p2"])
+    table = measure.read_table(folder / "settle.dat", ["time", "vod", "vid", "p1", "p1e", "p2", "clk"])
     edges = phase_edges(table, supply())
     if edges["p2_rise"].size == 0:
         raise MeasurementError("no amplifying phase in the record")
@@ -127,7 +161,7 @@ def settle():
 
 def gain():
     folder = run_folder()
-    table = measure.read_table(folder / "gain.dat", ["time", "vod", "vid", "p1", "p1e", "p2"])
+    table = measure.read_table(folder / "gain.dat", ["time", "vod", "vid", "p1", "p1e", "p2", "clk"])
     edges = phase_edges(table, supply())
     _, _, vid, vod = end_of_phase2_samples(table, edges, 800e-9, 2000e-9)
     high, low = vid > 0, vid < 0
@@ -137,25 +171,40 @@ def gain():
 
 
 def settled_at_start(table, edges, start, again):
-    """Output common mode and OTA tail current at the record start against a later sample.
+    """Output common mode and mean supply current at the record start against a later sample.
 
     The later sample sees the same input, one whole record (sfdr) or one period (offset)
     on, so what differs between the two is the stage still settling.
     """
-    read = following(edges["p2_fall"], np.array([start, again])) - 1e-9
+    read = following(edges["clk_rise"], np.array([start, again]))
     common = measure.value_at(table["time"], table["voc"], read)
-    tail = measure.value_at(table["time"], table["itail"], read)
+    current = measure.period_mean(table["time"], table["isupply"], CLOCK_PERIOD, read)
     common_shift = 1e3 * abs(common[0] - common[1])
-    tail_shift = 100 * abs(tail[0] - tail[1]) / abs(tail[1])
+    supply_shift = 100 * abs(current[0] - current[1]) / abs(current[1])
     emit("start_cm_mv", common_shift)
-    emit("start_tail_pct", tail_shift)
-    if common_shift > 1.0 or tail_shift > 0.1:
+    emit("start_supply_pct", supply_shift)
+    if common_shift > 1.0 or supply_shift > 0.1:
         raise MeasurementError("the stage had not settled when the record started")
+
+
+def tone_bin(folder):
+    """Bin of the input tone, as the deck printed it."""
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasurementError(f"{log}: no simulator log")
+    found = re.findall(r"^tone_bin = ([0-9.eE+-]+)\s*$", log.read_text(), flags=re.M)
+    if len(found) != 1:
+        raise MeasurementError(f"{log}: {len(found)} tone_bin lines, expected one")
+    value = float(found[0])
+    if value != round(value) or not 0 < value < 64:
+        raise MeasurementError(f"tone bin {value} is not a whole bin below 64")
+    return int(value)
 
 
 def sfdr():
     folder = run_folder()
-    table = measure.read_table(folder / "sfdr.dat", ["time", "vod", "vid", "voc", "itail", "p1", "p1e", "p2"])
+    signal_bin = tone_bin(folder)
+    table = measure.read_table(folder / "sfdr.dat", ["time", "vod", "vid", "voc", "isupply", "p1", "p1e", "p2", "clk"])
     edges = phase_edges(table, supply())
     start = SFDR_RECORD_START
     settled_at_start(table, edges, start, start + 25.6e-6)
@@ -163,14 +212,14 @@ def sfdr():
     if vod.size != 128:
         raise MeasurementError(f"{vod.size} samples in the record, expected 128")
     emit("amplitude_v", (vod.max() - vod.min()) / 2)
-    emit("worst_bin", measure.worst_spur_bin(vod, 13))
-    emit("sfdr_db", measure.sfdr_db(vod, 13))
+    emit("worst_bin", measure.worst_spur_bin(vod, signal_bin))
+    emit("sfdr_db", measure.sfdr_db(vod, signal_bin))
 
 
 def offset():
     folder = run_folder()
     table = measure.read_table(folder / "offset.dat",
-                               ["time", "vod", "vid", "voc", "itail", "vbus", "sense", "p1", "p1e", "p2"])
+                               ["time", "vod", "vid", "voc", "isupply", "vbus", "sense", "p1", "p1e", "p2", "clk"])
     vdd = supply()
     edges = phase_edges(table, vdd)
     _, _, vid, vod = end_of_phase2_samples(table, edges, 2850e-9, 3150e-9)
@@ -187,14 +236,32 @@ def offset():
     emit("vos_mv", measure.input_referred_offset(reading, measured_gain) * 1e3)
 
 
+HOLD_FIRST_READ = 1e-6
+HOLD_TO_READ = 40e-6
+
+
+def hold():
+    """Drift of the held test-bus reading, referred to the input through the nominal gain."""
+    folder = run_folder()
+    table = measure.read_table(folder / "hold.dat", ["time", "vbus", "sense"])
+    sense = measure.crossings(table["time"], table["sense"], supply() / 2, rising=True)
+    if sense.size != 1:
+        raise MeasurementError(f"sense closed {sense.size} times, expected once")
+    first, last = measure.value_at(table["time"], table["vbus"],
+                                   [sense[0] + HOLD_FIRST_READ, sense[0] + HOLD_FIRST_READ + HOLD_TO_READ])
+    emit("hold_us", HOLD_TO_READ * 1e6)
+    emit("first_mv", first * 1e3)
+    emit("drift_mv", abs(last - first) / GAIN * 1e3)
+
+
 def startup():
     folder = run_folder()
-    table = measure.read_table(folder / "startup.dat", ["time", "voc", "vcm", "itail", "p1", "p1e", "p2"])
+    table = measure.read_table(folder / "startup.dat", ["time", "voc", "vcm", "isupply", "p1", "p1e", "p2"])
     edges = phase_edges(table, supply())
     read = edges["p2_fall"] - 1e-9
     common = measure.value_at(table["time"], table["voc"] - table["vcm"], read)
-    tail = measure.value_at(table["time"], table["itail"], read)
-    outside = (np.abs(common - common[-1]) > 1e-3) | (np.abs(tail - tail[-1]) > 1e-3 * abs(tail[-1]))
+    current = measure.period_mean(table["time"], table["isupply"], CLOCK_PERIOD, read)
+    outside = (np.abs(common - common[-1]) > 1e-3) | (np.abs(current - current[-1]) > 1e-3 * abs(current[-1]))
     if outside[-4:].any():
         raise MeasurementError("still settling at the end of the record")
     settled = read[np.nonzero(outside)[0][-1] + 1] if outside.any() else read[0]
@@ -214,8 +281,40 @@ def noise():
     emit("vn_uv", np.sqrt(measure.sampled_output_noise(*powers)) * 1e6)
 
 
-BENCHES = {"stage": stage, "settle": settle, "gain": gain, "sfdr": sfdr, "offset": offset,
-           "startup": startup, "noise": noise}
+def contributions(path):
+    """Integrated output noise of each device, from ngspice's `print all` of the summary plot.
+
+    Each device line is followed by lines of its own mechanisms (NAME.id, NAME.1overf), which
+    are dropped so that every device counts once.
+    """
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no noise summary")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*onoise_total(\S*)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                found[match.group(1).lstrip(".")] = float(match.group(2))
+            except ValueError:
+                raise MeasurementError(f"{path}: not a number in {line.strip()!r}") from None
+    if "" not in found:
+        raise MeasurementError(f"{path}: no onoise_total line")
+    total = found.pop("") ** 2
+    devices = {name: value for name, value in found.items() if name.rpartition(".")[0] not in found}
+    return total, devices
+
+
+def held():
+    total, devices = contributions(run_folder() / "contributions.txt")
+    if total <= 0:
+        raise MeasurementError("phase-2 output noise is zero")
+    print(f"phase-2 output noise {1e6 * total ** 0.5:.1f} uV rms; largest sources, share of its power:")
+    for name, value in sorted(devices.items(), key=lambda item: -item[1])[:10]:
+        print(f"  {name}: {100 * value ** 2 / total:.1f} %")
+
+
+BENCHES = {"held": held, "stage": stage, "settle": settle, "gain": gain, "sfdr": sfdr, "offset": offset,
+           "startup": startup, "noise": noise, "hold": hold}
 
 
 def main(argv):

@@ -134,3 +134,20 @@ def test_missing_column_fails(tmp_path):
     path.write_text(" time v(a)\n 0 1\n 1 2\n")
     with pytest.raises(measure.MeasurementError, match="no column"):
         measure.read_table(path, ["v(b)"])
+
+
+# supply current
+
+def test_period_mean_cancels_ringing_between_points():
+    period = 200e-9
+    time = np.linspace(0.0, 4 * period, 401)
+    level = np.where(time < 2 * period, 2e-4, 4e-4)
+    ringing = level + 3e-4 * (-1) ** np.arange(time.size)
+    means = measure.period_mean(time, ringing, period, [0.5 * period, 3.5 * period])
+    assert means == pytest.approx([2e-4, 4e-4], rel=1e-9)
+
+
+def test_period_mean_outside_record_fails():
+    time = np.linspace(0.0, 400e-9, 101)
+    with pytest.raises(measure.MeasurementError):
+        measure.period_mean(time, np.ones_like(time), 200e-9, [450e-9])

@@ -1,0 +1,34 @@
+tamset held output drift on the test bus, offset mode, 40 us from the read to the last read
+.include $ROOT/netlist/tamset.spice
+.include $ROOT/build/tamset_logic.spice
+.include $ROOT/benches/supplies.inc
+.include $ROOT/benches/loads.inc
+.param cmc_start=0.713
+
+xdut vdd 0 vip vin vop von vcm iref clk rst_n test_en test_sel1 test_sel0 atp atn tamset
+
+vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n 99.8n 200n)
+vrst rst_s 0 pwl(0 0 50n 0 51n {vdd})
+* offset mode from the middle of the seventeenth amplifying phase
+vten ten_s 0 pwl(0 0 3250n 0 3251n {vdd})
+vsel1 sel1_s 0 0
+vsel0 sel0_s 0 0
+vinp vip_s vcm 0
+vinn vin_s vcm 0
+
+.ic v(xdut.cmc)={cmc_start} v(xdut.tp)=0.9 v(xdut.tn)=0.9 v(xdut.b1p)=0.9 v(xdut.b1n)=0.9
+
+.control
+set num_threads=1
+* sparse solver, a quarter less CPU on the whole-stage transient
+option klu
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+save v(atp) v(atn) v(xdut.sense)
+tran 0.1n 45u 0 1n
+let vbus = v(atp) - v(atn)
+let sense = v(xdut.sense)
+wrdata hold.dat vbus sense
+.endc
+.end
