@@ -3,10 +3,12 @@
 * square units of 15.66 um, 0.50 pF at 2.0 fF/um2 and 0.56 pF at the high-cap corners
 * placement, top row first: a and b are c1 and c2 of tp, c and d those of tn, x a dummy.
 * the three units of each c1 have their centroid on the c2 unit of the same side.
+* a half turn about the array centre maps a to c and b to d, so the tn side is routed
+* as the tp side turned over, with the same lengths on the same layers.
 *   x x x x x x
-*   x a c x x x
-*   x a b d c x
-*   x x x c a x
+*   x a x x c x
+*   x c b d a x
+*   x a x x c x
 *   x x x x x x
 
 * c1, tp side
@@ -49,13 +51,4 @@ xdum20 vss vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xdum21 vss vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xdum22 vss vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
-* wire loads, estimates
-* bottom plates are met3 over field, about 12 fF a unit with routing. top plates sit over
-* their own bottom plates, so only their met4 route to the ota is counted.
-cwb1p b1p vss 45f
-cwb2p b2p vss 18f
-cwb1n b1n vss 45f
-cwb2n b2n vss 18f
-cwtp tp vss 12f
-cwtn tn vss 12f
 .ends
