@@ -32,21 +32,22 @@ proc pair {layer x1 y1 x2 y2} {
 
 # units
 # the generator draws the capm 0.2 um inside the bottom plate on three sides and puts the
-# plate's end contact on the right, 1.66 um out. a turned unit has that contact on its left.
-# name, column, row, turned, height of the bottom plate tap above the centre
+# plate's end contact on the right, 1.66 um out. each unit is turned so that its contact
+# faces no channel that carries the other side's top plate.
+# name, column, row, side of the end contact, height of the bottom plate stub above the centre
 set units {
-    c1p1 1 1 1 0
-    c1p2 4 2 1 1.5
-    c1p3 1 3 1 0
-    c2p1 2 2 0 -6
-    c1n1 4 3 0 0
-    c1n2 1 2 0 -1.5
-    c1n3 4 1 0 0
-    c2n1 3 2 1 6
+    c1p1 1 1 left 0
+    c1p2 4 2 up 1.5
+    c1p3 1 3 up 8.7
+    c2p1 2 2 right -6
+    c1n1 4 3 right 0
+    c1n2 1 2 down -1.5
+    c1n3 4 1 down -8.7
+    c2n1 3 2 left 6
 }
 set placed [dict create]
-foreach {name col row turned offset} $units {
-    dict set placed $name [list $col $row $turned $offset]
+foreach {name col row side level} $units {
+    dict set placed $name [list $col $row $side $level]
 }
 
 # every other site holds a dummy
@@ -59,21 +60,25 @@ for {set row 0} {$row < 5} {incr row} {
         }
         if {!$taken} {
             incr count
-            dict set placed dum$count [list $col $row [expr {$col >= 3}] 0]
+            dict set placed dum$count [list $col $row [expr {$col >= 3 ? "left" : "right"}] 0]
         }
     }
 }
 
+# magic turns a cell about the lower left corner of its bounding box
+set turn [dict create right 0 down 90 left 180 up 270]
+set corner [dict create right {8.03 8.03} down {8.03 9.49} left {9.49 8.03} up {8.03 8.03}]
 dict for {name where} $placed {
-    lassign $where col row turned
+    lassign $where col row side
     lassign [centre $col $row] x y
-    set left [expr {$turned ? $x - 9.49 : $x - 8.03}]
-    box [format %.3fum $left] [format %.3fum [expr {$y - 8.03}]] \
-        [format %.3fum $left] [format %.3fum [expr {$y - 8.03}]]
+    lassign [dict get $corner $side] dx dy
+    set left [format %.3fum [expr {$x - $dx}]]
+    set bottom [format %.3fum [expr {$y - $dy}]]
+    box $left $bottom $left $bottom
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 15.66 l 15.66
-    if {$turned} {
+    if {[dict get $turn $side]} {
         select cell $name
-        clockwise 180
+        clockwise [dict get $turn $side]
     }
     select clear
 }
@@ -89,15 +94,21 @@ pair metal2 [expr {$x2 + 8.2}] -8.03 [expr {$x2 + 9.2}] [expr {$y2 - 4.3}]
 # each unit joins its net through vias in its end contact strip and a metal2 stub to the
 # net's spine, at a height of its own so that no two stubs cross.
 proc tap {unit net} {
-    lassign [dict get $::placed $unit] col row turned offset
+    lassign [dict get $::placed $unit] col row side level
     lassign [centre $col $row] x y
-    set strip [expr {$turned ? $x - 8.7 : $x + 8.7}]
-    set level [expr {$y + $offset}]
+    set level [expr {$y + $level}]
     set target [dict get $::spine $net]
-    rect metal2 [expr {$strip - 0.5}] [expr {$level - 1.7}] [expr {$strip + 0.5}] [expr {$level + 1.7}]
-    rect metal2 [expr {min($strip, $target) - 0.5}] [expr {$level - 0.5}] \
-        [expr {max($strip, $target) + 0.5}] [expr {$level + 0.5}]
-    rect via2 [expr {$strip - 0.3}] [expr {$level - 1.5}] [expr {$strip + 0.3}] [expr {$level + 1.5}]
+    switch $side {
+        right {lassign [list [expr {$x + 8.7}] $level 0.3 1.5] vx vy hw hh}
+        left {lassign [list [expr {$x - 8.7}] $level 0.3 1.5] vx vy hw hh}
+        up {lassign [list $x [expr {$y + 8.7}] 1.5 0.3] vx vy hw hh}
+        down {lassign [list $x [expr {$y - 8.7}] 1.5 0.3] vx vy hw hh}
+    }
+    rect metal2 [expr {$vx - $hw - 0.2}] [expr {$vy - $hh - 0.2}] [expr {$vx + $hw + 0.2}] [expr {$vy + $hh + 0.2}]
+    rect metal2 [expr {$vx - 0.5}] [expr {min($vy, $level) - 0.5}] [expr {$vx + 0.5}] [expr {max($vy, $level) + 0.5}]
+    rect metal2 [expr {min($vx, $target) - 0.5}] [expr {$level - 0.5}] \
+        [expr {max($vx, $target) + 0.5}] [expr {$level + 0.5}]
+    rect via2 [expr {$vx - $hw}] [expr {$vy - $hh}] [expr {$vx + $hw}] [expr {$vy + $hh}]
 }
 foreach {unit net} {
     c1p1 b1p  c1p2 b1p  c1p3 b1p  c2p1 b2p
@@ -121,8 +132,7 @@ pair metal4 [expr {$x4 + 7.0}] [expr {$y2 - 0.5}] [expr {$x4 + 11.33}] [expr {$y
 # joined on metal3 into the ring, with the inner four tied to the ring.
 proc edges {col row} {
     lassign [centre $col $row] x y
-    set turned [lindex [dict get $::placed [unit_at $col $row]] 2]
-    if {$turned} {
+    if {[lindex [dict get $::placed [unit_at $col $row]] 2] eq "left"} {
         list [expr {$x - 9.49}] [expr {$x + 8.03}]
     } else {
         list [expr {$x - 8.03}] [expr {$x + 9.49}]
@@ -135,9 +145,9 @@ proc unit_at {col row} {
 }
 dict for {name where} $placed {
     if {![string match dum* $name]} continue
-    lassign $where col row turned
+    lassign $where col row side
     lassign [centre $col $row] x y
-    if {$turned} {
+    if {$side eq "left"} {
         rect metal4 [expr {$x - 9.47}] [expr {$y - 3}] [expr {$x - 7.0}] [expr {$y + 3}]
     } else {
         rect metal4 [expr {$x + 7.0}] [expr {$y - 3}] [expr {$x + 9.47}] [expr {$y + 3}]
