@@ -51,21 +51,23 @@ foreach {name col row side level} $units {
 }
 
 # every other site holds a dummy
+proc unit_at {col row} {
+    dict for {name where} $::placed {
+        if {[lindex $where 0] == $col && [lindex $where 1] == $row} {return $name}
+    }
+    return ""
+}
 set count 0
 for {set row 0} {$row < 5} {incr row} {
     for {set col 0} {$col < 6} {incr col} {
-        set taken 0
-        dict for {name where} $placed {
-            if {[lindex $where 0] == $col && [lindex $where 1] == $row} {set taken 1}
-        }
-        if {!$taken} {
+        if {[unit_at $col $row] eq ""} {
             incr count
             dict set placed dum$count [list $col $row [expr {$col >= 3 ? "left" : "right"}] 0]
         }
     }
 }
 
-# magic turns a cell about the lower left corner of its bounding box
+# magic keeps the lower left corner of a cell's bounding box when it turns the cell
 set turn [dict create right 0 down 90 left 180 up 270]
 set corner [dict create right {8.03 8.03} down {8.03 9.49} left {9.49 8.03} up {8.03 8.03}]
 dict for {name where} $placed {
@@ -118,6 +120,8 @@ foreach {unit net} {
 }
 
 # top plates on metal4 in the channels
+# a trunk left of c2p1 joins c1p1, c2p1 and c1p3 and runs up to the port. c1p2 has tn units
+# on three sides, so it comes round through the channel under the top row.
 set h1 [expr {3.5 * $pitch}]
 pair metal4 [expr {$x1 + 11.06}] [expr {$y3 - 0.5}] [expr {$x1 + 12.06}] [expr {$y0 + 8.03}]
 pair metal4 [expr {$x1 + 7.0}] [expr {$y1 - 0.5}] [expr {$x1 + 12.06}] [expr {$y1 + 0.5}]
@@ -136,11 +140,6 @@ proc edges {col row} {
         list [expr {$x - 9.49}] [expr {$x + 8.03}]
     } else {
         list [expr {$x - 8.03}] [expr {$x + 9.49}]
-    }
-}
-proc unit_at {col row} {
-    dict for {name where} $::placed {
-        if {[lindex $where 0] == $col && [lindex $where 1] == $row} {return $name}
     }
 }
 dict for {name where} $placed {
