@@ -44,7 +44,7 @@ plots: deps
 
 layout-plots: deps layout
 	mkdir -p doc/plots
-	for cell in $(DRAWN); do python3 flow/layout_png.py build/layout/$$cell.gds doc/plots/layout_$${cell#tamset_}.png || exit 1; done
+	for cell in $(DRAWN); do $${PYTHON_EXE:-python3} flow/layout_png.py build/layout/$$cell.gds doc/plots/layout_$${cell#tamset_}.png || exit 1; done
 
 # once outside CI: each block's shortest bench at the crossings of the specification's ranges
 crossings: deps logic

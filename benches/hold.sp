@@ -1,4 +1,4 @@
-tamset held output drift on the test bus, offset mode, 40 us from the read to the last read
+tamset held output drift on the test bus, offset mode, 2 us from the first read to the last
 .include $ROOT/netlist/tamset.spice
 .include $ROOT/build/tamset_logic.spice
 .include $ROOT/benches/supplies.inc
@@ -25,10 +25,11 @@ option klu
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(atp) v(atn) v(xdut.sense)
-tran 0.1n 45u 0 1n
+save v(atp) v(atn) v(xdut.sense) v(xdut.tp) v(xdut.tn)
+tran 0.1n 8u 0 1n
 let vbus = v(atp) - v(atn)
 let sense = v(xdut.sense)
-wrdata hold.dat vbus sense
+let vtop = (v(xdut.tp) + v(xdut.tn))/2
+wrdata hold.dat vbus sense vtop
 .endc
 .end

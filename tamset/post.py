@@ -237,21 +237,33 @@ def offset():
 
 
 HOLD_FIRST_READ = 1e-6
-HOLD_TO_READ = 40e-6
+C2 = 0.5e-12
+C_IN = 0.27e-12
+HOLD_TO_READ = 2e-6
 
 
 def hold():
-    """Drift of the held test-bus reading, referred to the input through the nominal gain."""
+    """Drift of the held test-bus reading, input-referred.
+
+    With equal leakage on both sides the differential reading cannot move, so the drift that
+    the leakage would give if it all came from one side is also taken, from the drift of the
+    top plates' common mode: each top plate carries C2 + Cin, so one-sided leakage moves the
+    output by 2 (C2 + Cin)/C2 times the common-mode drift.
+    """
     folder = run_folder()
-    table = measure.read_table(folder / "hold.dat", ["time", "vbus", "sense"])
+    table = measure.read_table(folder / "hold.dat", ["time", "vbus", "sense", "vtop"])
     sense = measure.crossings(table["time"], table["sense"], supply() / 2, rising=True)
     if sense.size != 1:
         raise MeasurementError(f"sense closed {sense.size} times, expected once")
-    first, last = measure.value_at(table["time"], table["vbus"],
-                                   [sense[0] + HOLD_FIRST_READ, sense[0] + HOLD_FIRST_READ + HOLD_TO_READ])
+    reads = [sense[0] + HOLD_FIRST_READ, sense[0] + HOLD_FIRST_READ + HOLD_TO_READ]
+    first, last = measure.value_at(table["time"], table["vbus"], reads)
+    top_first, top_last = measure.value_at(table["time"], table["vtop"], reads)
+    measured = abs(last - first) / GAIN
+    one_sided = 2 * (C2 + C_IN) / C2 * abs(top_last - top_first) / GAIN
     emit("hold_us", HOLD_TO_READ * 1e6)
-    emit("first_mv", first * 1e3)
-    emit("drift_mv", abs(last - first) / GAIN * 1e3)
+    emit("measured_drift_uv", measured * 1e6)
+    emit("top_drift_mv", (top_last - top_first) * 1e3)
+    emit("drift_mv", max(measured, one_sided) * 1e3)
 
 
 def startup():
