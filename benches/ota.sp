@@ -41,6 +41,11 @@ vac stimulus 0 dc 0 ac 1
 einp inp icm vol='0.5*v(diff_hold) + 0.5*v(stimulus)'
 einn inn icm vol='-0.5*v(diff_hold) - 0.5*v(stimulus)'
 
+* the servo loops leave ngspice without a start at some sizes and corners, and its
+* fallbacks then land on a point off target or one that the ac analysis does not share
+.nodeset v(outp)=0.9 v(outn)=0.9 v(cmc)=0.7 v(xdut.tail)=0.3 v(xdut.sinkp)=0.25 v(xdut.sinkn)=0.25
++ v(xdut.foldp)={vdd - 0.2} v(xdut.foldn)={vdd - 0.2}
+
 .control
 set num_threads=1
 setplot const

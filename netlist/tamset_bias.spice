@@ -10,7 +10,7 @@ xm2 vb0 vb0 vss vss sky130_fd_pr__nfet_01v8 w=5 l=1.4 ad=1.45 as=1.45 pd=10.58 p
 * bias unit, its drain sits near the diode level
 xm3 vbp vb0 vss vss sky130_fd_pr__nfet_01v8 w=5 l=1.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * one twentieth of the pmos source
-xm4 psrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.7 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xm4 psrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1.05 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * one tenth of the pmos cascode
 xm5 vbp vbpc psrc vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
@@ -24,7 +24,7 @@ xm8 vbpc vbpc ptri vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58
 
 * nmos cascode bias
 * one twentieth of the pmos source
-xm9 nsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.7 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xm9 nsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1.05 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * one tenth of the pmos cascode
 xm10 vbnc vbpc nsrc vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * one tenth of the nmos cascode
@@ -34,7 +34,7 @@ xm12 ntri vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.7 ad=0.29 as=0.29 pd=2.58
 
 * cmfb reference level
 * one twentieth of the pmos source
-xm13 csrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.7 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xm13 csrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1.05 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * one tenth of the pmos cascode
 xm14 vcmref vbpc csrc vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * one tenth of the nmos cascode
@@ -44,7 +44,7 @@ xm16 csink vcmref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1.4 ad=1.45 as=1.45 pd=1
 
 * tail and sink gate level
 * one twentieth of the pmos source
-xm17 nbsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.7 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xm17 nbsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1.05 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * one tenth of the pmos cascode
 xm18 vbn vbpc nbsrc vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * one tenth of the nmos cascode

@@ -11,10 +11,10 @@ xm2 foldp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.75 nf=8 ad=16.24 as=
 xm3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=1.4 nf=20 ad=29 as=29 pd=111.6 ps=121.6
 
 * pmos sources and cascodes
-* 200u so slewing uses the whole tail, 210 um2 for offset
-xm4 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.7 nf=20 ad=87 as=87 pd=311.6 ps=341.6
-* 200u so slewing uses the whole tail, 210 um2 for offset
-xm5 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.7 nf=20 ad=87 as=87 pd=311.6 ps=341.6
+* 200u so slewing uses the whole tail, long for vdsat 0.17 at ss_hot (noise), 315 um2 for offset
+xm4 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=1.05 nf=20 ad=87 as=87 pd=311.6 ps=341.6
+* 200u so slewing uses the whole tail, long for vdsat 0.17 at ss_hot (noise), 315 um2 for offset
+xm5 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=1.05 nf=20 ad=87 as=87 pd=311.6 ps=341.6
 * 100u, wide for low vdsat at the 1.25 v output peak
 xm6 outp vbpc foldp vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=58 as=58 pd=211.6 ps=231.6
 * 100u, wide for low vdsat at the 1.25 v output peak
