@@ -36,11 +36,4 @@ xm12 sinkp cmc vss vss sky130_fd_pr__nfet_01v8 w=25 l=1.4 nf=5 ad=7.25 as=7.25 p
 * five bias units, 50u, half the sink so the cm loop gain stays moderate
 xm13 sinkn cmc vss vss sky130_fd_pr__nfet_01v8 w=25 l=1.4 nf=5 ad=7.25 as=7.25 pd=32.9 ps=32.9
 
-* wire loads, estimates
-cw1 outp vss 20f
-cw2 outn vss 20f
-cw3 foldp vss 10f
-cw4 foldn vss 10f
-cw5 tail vss 10f
-cw6 cmc vss 5f
 .ends
