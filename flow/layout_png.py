@@ -27,11 +27,15 @@ def main(argv):
     view.load_layout(str(gds))
     view.load_layer_props(str(layers))
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
-    height = max(200, round(WIDTH * box.height() / max(box.width(), 1e-9)))
-    view.save_image(str(png), WIDTH, min(height, 2 * WIDTH))
-    print(f"{png}: {gds.stem}, {box.width():.1f} x {box.height():.1f} um")
+    cell = view.cellview(0).layout().top_cell()
+    bbox = cell.dbbox().enlarged(1.0, 1.0)
+    height = max(200, round(WIDTH * bbox.height() / max(bbox.width(), 1e-9)))
+    height = min(height, 2 * WIDTH)
+    view.resize(WIDTH, height)
+    view.zoom_box(bbox)
+    view.save_image(str(png), WIDTH, height)
+    size = cell.dbbox()
+    print(f"{png}: {cell.name}, {size.width():.1f} x {size.height():.1f} um")
 
 
 if __name__ == "__main__":
