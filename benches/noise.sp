@@ -28,7 +28,11 @@ set cmc_default = "$&cmc_default"
 foreach phase 2 1
   .include $ROOT/benches/held_op.ctl
 
-  * phase 1 leaves the top-plate charge, phase 2 the closed-loop noise at the output
+  * phase 1 leaves the top-plate charge, phase 2 the closed-loop noise at the output.
+  * The analysis solves its own operating point; at ss_hot in phase 1 Newton from zero ended in
+  * the transient fallback at another point (10.8 uV), so it starts with gmin stepping, and
+  * the post step fails the run if the log still shows a fallback.
+  option noopiter
   if $phase = 2
     noise v(vop, von) vnoise_ref dec 20 1k 10g
   else

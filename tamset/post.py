@@ -280,8 +280,19 @@ def startup():
     emit("time_us", settled * 1e6)
 
 
+OP_FALLBACKS = ("source stepping failed", "Transient op started")
+
+
 def noise():
     folder = run_folder()
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasurementError(f"{log}: no simulator log")
+    text = log.read_text()
+    for fallback in OP_FALLBACKS:
+        if fallback in text:
+            raise MeasurementError(f"{log}: an operating point needed the fallback ({fallback}), "
+                                   "so a noise analysis may not sit at the held point")
     powers = []
     for phase in (1, 2):
         table = measure.read_table(folder / f"noise_phase{phase}.dat", ["frequency", "onoise_spectrum"])
