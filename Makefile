@@ -4,6 +4,7 @@ export TMPDIR := /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+JOBS ?= 8
 
 .PHONY: all deps logic layout layout-plots sim plots crossings sfdr61 test pytest signoff clean
 
@@ -49,14 +50,15 @@ layout-plots: deps layout
 # once outside CI: each block's shortest bench at the crossings of the specification's ranges
 crossings: deps logic
 	mkdir -p build
-	signoff run signoff/crossings/tamset_crossings.toml 2>&1 | tee build/crossings.log
+	signoff run signoff/crossings/tamset_crossings.toml -j $(JOBS) > build/crossings.log 2>&1; \
+		status=$$?; cat build/crossings.log; exit $$status
 
 # SFDR with the tone in bin 61 of 128, outside CI
 sfdr61: deps logic layout
 	mkdir -p build
 	for corner in tt ss_hot; do \
 		signoff sim signoff/tamset.toml sfdr --corner $$corner --at tone_bin=61 --out build/signoff/sfdr61_$$corner || exit 1; \
-	done 2>&1 | tee build/sfdr61.log
+	done > build/sfdr61.log 2>&1; status=$$?; cat build/sfdr61.log; exit $$status
 
 pytest: deps
 	python3 -m pytest -q tests
