@@ -19,8 +19,7 @@ vinn vin_s vcm sin(0 -0.0875 507.8125k)
 
 .control
 set num_threads=1
-* sparse solver, a quarter less CPU on the whole-stage transient
-option klu
+* ngspice's own sparse solver: KLU stalls in the first nanoseconds of the extracted core at tt
 save v(vdd) i(vdd)
 tran 0.1n 2u 0 1n
 * four whole periods after a pre-roll of four

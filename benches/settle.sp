@@ -22,8 +22,7 @@ vinn vin_s vcm pwl(0 0.0875 950n 0.0875 951n -0.0875)
 
 .control
 set num_threads=1
-* sparse solver, a quarter less CPU on the whole-stage transient
-option klu
+* ngspice's own sparse solver: KLU stalls in the first nanoseconds of the extracted core at tt
 set wr_singlescale
 set wr_vecnames
 option numdgt=10

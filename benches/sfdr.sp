@@ -24,8 +24,7 @@ rtone tone 0 1meg
 
 .control
 set num_threads=1
-* sparse solver, a quarter less CPU on the whole-stage transient
-option klu
+* ngspice's own sparse solver: KLU stalls in the first nanoseconds of the extracted core at tt
 set wr_singlescale
 set wr_vecnames
 option numdgt=10

@@ -24,8 +24,7 @@ xdut vdd 0 vip vin vop von vcm iref clk rst_n test_en test_sel1 test_sel0 atp at
 
 .control
 set num_threads=1
-* sparse solver, a quarter less CPU on the whole-stage transient
-option klu
+* ngspice's own sparse solver: KLU stalls in the first nanoseconds of the extracted core at tt
 set wr_singlescale
 set wr_vecnames
 option numdgt=10

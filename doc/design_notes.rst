@@ -2,9 +2,11 @@ Design notes
 ============
 
 Each entry is a failure met while the stage was brought up, with its cause and the fix.
-Figures are from the schematic at the corner named. Those that describe a failure were printed
-by ``signoff sim signoff/tamset.toml BENCH --corner CORNER`` while it was open, and those that
-describe the state after a fix are from ``signoff run signoff/tamset.toml`` at commit 72049f5.
+Figures are from the schematic at the corner named unless the entry says extracted. Those
+that describe a failure were printed by ``signoff sim signoff/tamset.toml BENCH --corner
+CORNER`` while it was open. Those that describe the state after a fix name their run: up to
+the entry on CPU time they are from ``signoff run signoff/tamset.toml`` at commit 72049f5,
+where no block was drawn, and later entries name their own run.
 
 Clock non-overlap below 1 ns
 ----------------------------
@@ -65,15 +67,128 @@ In phase 1 the output common mode sits 9 mV above vcm at tt and 14 mV at ff_cold
 5 mV check of the held-phase benches, while phase 2 stays within 5 mV at every corner. In
 phase 1 the switched capacitors leave cmc, which then follows the outputs only through the
 0.1 pF Cc, so the charge that the opening phase-2 switches inject into cmc shifts the output
-common mode by that charge over Cc. A double-sampled CMFB, a larger Cc or balanced switches at
-cmc would reduce it. It is still open and listed in signoff/pending.
+common mode by that charge over Cc. cmc sits near 0.7 V, where the nfet of each cmc gate
+carries most of the channel charge, so the nfet and pfet of a gate do not cancel. Two
+half-size dummies on cmc, source and drain shorted and gated by the opposite phase, now take
+back the charge of each gate. With the drawn OTA and CMFB in the stage (``signoff sim
+signoff/tamset.toml loop --corner CORNER`` at commit 3e5c52b) held phase 1 sits 2.68 mV (tt),
+1.66 (ss_hot), 2.03 (ss_cold) and 3.45 mV (ff_cold) from vcm, against 5 mV.
 
 CPU time of the whole-stage transient
 -------------------------------------
 
 The stage transient costs 8.5 to 15 CPU-seconds a simulated microsecond with eight runs side
-by side, against the plan's 12. KLU cut it by about a quarter at ff_cold. Removing the 1 ns
+by side, against the plan's 12. KLU cut it by about a quarter at ff_cold (since dropped, see
+below). Removing the 1 ns
 step limit tripled it, because the solver then rejected steps at every clock edge. The
 whole ``signoff run`` still takes about 10 minutes on 8 cores. The stage bench prints the
 figure at every corner (9.1 at ss_cold) and no row gates it, because CPU time depends on what
 else the machine is running.
+
+Unequal coupling onto cms in the drawn CMFB
+-------------------------------------------
+
+The first drawing of the CMFB ran the cms line past the p2 line but not past its complement,
+so each clock edge coupled a net charge onto cms, and held phase 2 of the stage moved 0.4 mV
+further from vcm at ss_cold. The cms route now runs down to the p1 track and midway between
+the p2 and p2b lines, so that each phase and its complement couple equally onto it.
+
+Top-plate coupling in the drawn array
+-------------------------------------
+
+In the first drawing of the capacitor array the end contact of four C1 units faced the top
+plate route of the other side, which coupled each top plate to the other side's C1 bottom
+plate by 2.5 fF in the extracted array. Those four units are turned, so no end contact faces
+the other side's route, and the coupling is 0.7 fF.
+
+The extracted array is about 4.5% above the schematic
+-----------------------------------------------------
+
+Magic extracts 22.3 fF of plate-to-substrate and fringe capacitance in parallel with each
+unit, so the extracted C1 and C2 are both about 4.5% above the schematic values. The gain
+depends on their ratio, which moves by 0.002% at every corner in the array's own AC bench
+(``signoff run signoff/tamset_caps.toml``). The larger capacitors slow settling slightly; the
+settling row on the extracted core is in the datasheet.
+
+Mismatch of the MIM capacitors in the kit
+-----------------------------------------
+
+The gain-mismatch row needs the MIM capacitors to carry a mismatch term. The kit's capacitor
+models (models_capacitors.spice under the sky130A ngspice library) scale the capacitance per
+area of sky130_fd_pr__cap_mim_m3_1 by a term in mismatch_factor, MC_MM_SWITCH, AGAUSS and
+sw_mm_cmim over the square root of the area times the multiplier, with sw_mm_cmim 4.7e-3 in
+models_global.spice, so each unit of the array varies by about 0.03% (one sigma). The ratio of
+the array in 30 samples varies by 0.00108% and 0.00085% (one sigma, the two sides), 0.083% at
+worst, so the gain is set by switch charge and finite OTA gain, not by the capacitors.
+
+Settled check after the tail-current read was removed
+-----------------------------------------------------
+
+The sfdr, offset and startup benches checked that the stage had settled at the record start
+from the OTA's tail current, read as a device current. Once the OTA is drawn the stage
+simulates Magic's flat netlist, whose devices are renumbered, so that read would void the run.
+The check moved to the supply current, which rings at every clock edge, so an instantaneous
+reading failed settled stages. The benches now compare the mean supply current over a whole
+clock period at the record start with the mean one record later.
+
+Output read at an instant that no next stage sees
+-------------------------------------------------
+
+When p2 falls the OTA runs open loop through the non-overlap gap, and the output jumps by up
+to 0.3 V at tt. The benches read the output 1 ns before p2 fell, an instant that no next
+stage sees. Every bench now reads the output at clk rising, and the stage bench prints the
+delay from clk rising to p2 falling and the delay to the opening of the next-stage sampling
+gate. Two inverters of 0.8 um channel in the clock generator now delay the phases behind
+clk, so that the next stage's gate has opened before p2 falls: at tt p2 falls 1.17 ns after
+clk rises and the next-stage gate opens at 0.38 ns, a margin of 0.80 ns against the 0.3 ns of
+the stage_output_valid row (stage bench at tt, commit af418d8).
+
+Noise of the source pair
+------------------------
+
+The PMOS sources of the OTA (300/0.7 at 200 uA) had a transconductance of 1.59 times that of
+the input pair at ss_hot, and with the sinks the OTA's thermal noise factor was 3.3. The
+sources and their bias replicas are now 1.05 um long, which raises their Vdsat as far as the
+ss_cold headroom allows. The noise at ss_hot fell from 451 to 448 uV on the schematic and
+reads 443 uV with the extracted core (noise bench at ss_hot, commit eb3e530), against the
+limit of 600 uV. The aim of 425 uV is not reached. The phase-2 contributions printed by the
+held noise bench of signoff/tamset_devices.toml are the sinks 34.8%, the input pair 28.2% and
+the sources 20.4%, so the sinks, which the headroom at ss_cold does not let grow longer, now
+lead.
+
+Noise operating point from the fallback
+---------------------------------------
+
+With the extracted core, the held phase-1 noise at ss_hot read 10.8 uV, against about 266 uV
+at the other corners. The .noise analysis computed its own operating point, which failed gmin
+and source stepping, and ngspice's transient fallback found another operating point with the
+OTA off. The noise bench now sets ``option noopiter`` so that the operating point starts with
+gmin stepping, and the noise measurement fails the run if the log shows that source stepping
+failed or that the transient fallback started. Phase 1 then reads 266.4 uV at ss_hot.
+
+Hold drift estimate
+-------------------
+
+The datasheet first gave a hold-to-read time of 45 us at 125 C, estimated from the leakage of
+each gate with both sides equal to within 5 pA. The hold bench holds phase 2 through the pad
+load at ss_hot with the leakage of one side only (about 190 pA a top plate, the top-plate
+common mode falling 10 mV in 40 us), so the whole leakage appears as a differential drift.
+Read 2 us after the sense gates close it drifts 0.382 mV input-referred, against 0.5 mV, so the
+datasheet now gives 2 us at 125 C as the hold-to-read time.
+
+Layout plots cut at the cell box
+--------------------------------
+
+The first layout plots took a square box about the origin and cut off the part of the cell
+that lies outside it. The plot script now takes the box of the top cell from the GDS.
+
+KLU stalled on the extracted core
+---------------------------------
+
+With the extracted OTA, CMFB and array in the stage, the settle and gain benches at tt,
+ss_hot and ss_cold had not finished after ten CPU-minutes, where ff_cold took about one
+minute. A copy of the settle deck at tt did not reach 20 ns in 80 CPU-seconds with
+``option klu``, and reached 300 ns in 14 CPU-seconds, load and operating point included,
+without it. The transient benches now use ngspice's own sparse solver, and settle and gain
+take under about a minute each at every corner (``signoff sim signoff/tamset.toml settle``
+and ``gain`` at each corner, commit 3e5c52b with the solver option removed).
