@@ -31,7 +31,7 @@ build/tamset_logic.spice: rtl/tamset_test.sv flow/synth.tcl flow/logic_spice.py
 	yosys -q -c flow/synth.tcl
 	python3 flow/logic_spice.py build/tamset_logic.json $@
 
-sim: deps logic
+sim: deps logic layout
 	signoff sim signoff/tamset.toml stage --corner $(CORNER)
 	python3 -m tamset.plot stage build/signoff/tamset.sim.stage/spec/stage/$(CORNER)/stage.dat build/stage_$(CORNER).png
 
@@ -39,9 +39,9 @@ sim: deps logic
 RUN := build/signoff/tamset/spec
 plots: deps
 	mkdir -p doc/plots
-	python3 -m tamset.plot stage $(RUN)/stage/tt/stage.dat doc/plots/stage_tt.png "schematic, tt, signoff run at $$(git rev-parse --short HEAD)"
-	python3 -m tamset.plot settle $(RUN)/settle/ss_hot/settle.dat doc/plots/settle_ss_hot.png "schematic, ss_hot, signoff run at $$(git rev-parse --short HEAD)"
-	python3 -m tamset.plot sfdr $(RUN)/sfdr/ss_hot/sfdr.dat doc/plots/sfdr_ss_hot.png "schematic, ss_hot, signoff run at $$(git rev-parse --short HEAD)"
+	python3 -m tamset.plot stage $(RUN)/stage/tt/stage.dat doc/plots/stage_tt.png "extracted core, tt, signoff run at $$(git rev-parse --short HEAD)"
+	python3 -m tamset.plot settle $(RUN)/settle/ss_hot/settle.dat doc/plots/settle_ss_hot.png "extracted core, ss_hot, signoff run at $$(git rev-parse --short HEAD)"
+	python3 -m tamset.plot sfdr $(RUN)/sfdr/ss_hot/sfdr.dat doc/plots/sfdr_ss_hot.png "extracted core, ss_hot, signoff run at $$(git rev-parse --short HEAD)"
 
 layout-plots: deps layout
 	mkdir -p doc/plots
