@@ -28,7 +28,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(vop) v(von) v(vcm) v(xdut.p1) v(xdut.p1e) v(xdut.p2) i(vdd)
+save v(vop) v(von) v(vcm) v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(clk) i(vdd)
+* Gear integration: the trapezoidal rule rings from step to step and lets the output common mode
+* wander by about 1 mV from period to period, the size of the settled criterion
+option method=gear
 tran 0.1n 12u 0 2n
 let voc = (v(vop) + v(von))/2
 let vcm = v(vcm)
@@ -36,6 +39,7 @@ let isupply = -i(vdd)
 let p1 = v(xdut.p1)
 let p1e = v(xdut.p1e)
 let p2 = v(xdut.p2)
-wrdata startup.dat voc vcm isupply p1 p1e p2
+let clk = v(clk)
+wrdata startup.dat voc vcm isupply p1 p1e p2 clk
 .endc
 .end

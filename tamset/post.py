@@ -268,9 +268,14 @@ def hold():
 
 def startup():
     folder = run_folder()
-    table = measure.read_table(folder / "startup.dat", ["time", "voc", "vcm", "isupply", "p1", "p1e", "p2"])
+    table = measure.read_table(folder / "startup.dat", ["time", "voc", "vcm", "isupply", "p1", "p1e", "p2", "clk"])
     edges = phase_edges(table, supply())
-    read = edges["p2_fall"] - 1e-9
+    # read where clk rises at the end of each amplifying phase, as the next stage does: its
+    # sampling gate opens just after and kicks the outputs until p2 falls
+    rises = edges["p2_rise"][edges["p2_rise"] < edges["p2_fall"][-1]]
+    read = following(edges["clk_rise"], rises)
+    if np.any(read > following(edges["p2_fall"], rises)):
+        raise MeasurementError("p2 fell before clk rose")
     common = measure.value_at(table["time"], table["voc"] - table["vcm"], read)
     current = measure.period_mean(table["time"], table["isupply"], CLOCK_PERIOD, read)
     outside = (np.abs(common - common[-1]) > 1e-3) | (np.abs(current - current[-1]) > 1e-3 * abs(current[-1]))
