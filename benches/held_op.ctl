@@ -24,7 +24,10 @@ tran 0.2n $stop 0 2n
 
 * a transient that stopped early (time step too small) leaves no held state to read: the deck
 * ends here, so that every figure of the run is missing and its rows fail
-let tran_end = time[length(time) - 1]
+let tran_end = 0
+if length(time) > 1
+  let tran_end = time[length(time) - 1]
+end
 let tran_stop = $stop
 if tran_end < tran_stop - 1n
   echo "the held transient of phase $phase stopped at $&tran_end s, before $stop"
