@@ -35,13 +35,14 @@ sim: deps logic layout
 	signoff sim signoff/tamset.toml stage --corner $(CORNER)
 	python3 -m tamset.plot stage build/signoff/tamset.sim.stage/spec/stage/$(CORNER)/stage.dat build/stage_$(CORNER).png
 
-# datasheet plots from the last `signoff run signoff/tamset.toml`
+# datasheet plots from the last `signoff run signoff/tamset.toml`, labelled with the commit it ran at
 RUN := build/signoff/tamset/spec
+RUN_COMMIT ?= $$(git rev-parse --short HEAD)
 plots: deps
 	mkdir -p doc/plots
-	python3 -m tamset.plot stage $(RUN)/stage/tt/stage.dat doc/plots/stage_tt.png "extracted core, tt, signoff run at $$(git rev-parse --short HEAD)"
-	python3 -m tamset.plot settle $(RUN)/settle/ss_hot/settle.dat doc/plots/settle_ss_hot.png "extracted core, ss_hot, signoff run at $$(git rev-parse --short HEAD)"
-	python3 -m tamset.plot sfdr $(RUN)/sfdr/ss_hot/sfdr.dat doc/plots/sfdr_ss_hot.png "extracted core, ss_hot, signoff run at $$(git rev-parse --short HEAD)"
+	python3 -m tamset.plot stage $(RUN)/stage/tt/stage.dat doc/plots/stage_tt.png "extracted core, tt, signoff run at $(RUN_COMMIT)"
+	python3 -m tamset.plot settle $(RUN)/settle/ss_hot/settle.dat doc/plots/settle_ss_hot.png "extracted core, ss_hot, signoff run at $(RUN_COMMIT)"
+	python3 -m tamset.plot sfdr $(RUN)/sfdr/ss_hot/sfdr.dat doc/plots/sfdr_ss_hot.png "extracted core, ss_hot, signoff run at $(RUN_COMMIT)"
 
 layout-plots: deps layout
 	mkdir -p doc/plots

@@ -1,5 +1,6 @@
 """Datasheet plots from the tables that the benches write."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -12,16 +13,29 @@ import numpy as np  # noqa: E402
 from tamset import measure, post  # noqa: E402
 
 
+def run_supply(table_path):
+    """Supply of the run that wrote the table, from the .param line of its deck, as the post step
+    takes it from signoff, so that the plot finds the same clock edges."""
+    deck = Path(table_path).parent / "run.sp"
+    if deck.is_file():
+        for line in deck.read_text().splitlines():
+            found = re.match(r"\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", line.strip())
+            if found:
+                return float(found.group(1))
+    raise measure.MeasurementError(f"{deck}: no .param vdd line")
+
+
 def stage(table_path, output, label):
     table = measure.read_table(table_path, ["time", "vod", "vid", "p1", "p1e", "p2"])
-    vdd = float(np.max(table["p2"]))
+    vdd = run_supply(table_path)
     edges = post.phase_edges(table, vdd)
     _, read, vid, vod = post.end_of_phase2_samples(table, edges, 800e-9, 3200e-9)
     figure, (wave, error) = plt.subplots(2, 1, figsize=(7, 5.5), height_ratios=[2, 1])
     wave.plot(table["time"] * 1e6, table["vod"], lw=0.8, label="vop - von")
     wave.plot(table["time"] * 1e6, 4 * table["vid"], lw=0.8, ls="--", label="4.00 x (vip - vin)")
-    wave.plot(read * 1e6, vod, "o", ms=4, label="end of phase 2")
+    wave.plot(read * 1e6, vod, "o", ms=4, label="read at clk rising")
     wave.set_ylabel("V")
+    wave.set_xlabel("time, us")
     wave.legend(loc="upper left", fontsize=8)
     wave.set_title(label, fontsize=9)
     order = np.argsort(vid)
@@ -36,7 +50,7 @@ def stage(table_path, output, label):
 
 def settle(table_path, output, label):
     table = measure.read_table(table_path, ["time", "vod", "p1", "p1e", "p2"])
-    vdd = float(np.max(table["p2"]))
+    vdd = run_supply(table_path)
     edge = post.phase_edges(table, vdd)["p2_rise"][-1]
     final = table["vod"][-1]
     near = (table["time"] > edge - 10e-9) & (table["time"] < edge + 120e-9)
@@ -56,7 +70,7 @@ def settle(table_path, output, label):
 
 def sfdr(table_path, output, label):
     table = measure.read_table(table_path, ["time", "vod", "vid", "p1", "p1e", "p2"])
-    vdd = float(np.max(table["p2"]))
+    vdd = run_supply(table_path)
     edges = post.phase_edges(table, vdd)
     start = post.SFDR_RECORD_START
     _, _, _, vod = post.end_of_phase2_samples(table, edges, start, start + 25.6e-6)
