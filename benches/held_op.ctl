@@ -20,7 +20,17 @@ alter vhold_tp dc = 0.9
 alter vhold_tn dc = 0.9
 alter vhold_b1p dc = 0.9
 alter vhold_b1n dc = 0.9
+* The holds are 10 kH through the transient and 1 MH again for the analyses: with 1 MH ngspice
+* failed the first time step at 125 C with the schematic core. The trapezoidal rule stays: Gear
+* and damped trapezoidal integration each stopped one of the held decks at a clock edge. Its
+* ringing leaves about 1.5 mV of spread in the output common mode at the end of the transient.
+foreach hold lhold_cmc lhold_tp lhold_tn lhold_b1p lhold_b1n
+  alter $hold = 10k
+end
 tran 0.2n $stop 0 2n
+foreach hold lhold_cmc lhold_tp lhold_tn lhold_b1p lhold_b1n
+  alter $hold = 1meg
+end
 
 * a transient that stopped early (time step too small) leaves no held state to read: the deck
 * ends here, so that every figure of the run is missing and its rows fail

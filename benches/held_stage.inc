@@ -24,7 +24,8 @@ iprobe_p 0 tp dc 0 ac 0
 iprobe_n 0 tn dc 0 ac 0
 iprobe_c 0 cmc dc 0 ac 0
 
-* holds: 1 MH resonates with the 2 pF of a plate near 100 Hz, so every analysed band starts at 1 kHz
+* holds: 1 MH resonates with the 2 pF of a plate near 100 Hz, so every analysed band starts at 1 kHz;
+* the held transient lowers them to 10 kH while it runs
 lhold_cmc cmc hold_cmc 1meg
 lhold_tp tp hold_tp 1meg
 lhold_tn tn hold_tn 1meg

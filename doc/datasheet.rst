@@ -6,9 +6,14 @@ channel of a data-acquisition chip on SKY130. It samples the input on the bottom
 C1 = 1.5 pF and C2 = 0.5 pF per side in phase 1 and flips C2 around a folded-cascode OTA in
 phase 2, so the gain is 1 + C1/C2. It runs at 5 MS/s from 1.7 to 1.9 V over -40 to 125 C.
 
-Every figure on this page is from the schematic with estimated wire loads, simulated in
-ngspice at the corners of the locked limits by ``signoff run signoff/tamset.toml`` at commit
-72049f5. No block is drawn yet, so no figure is from an extracted layout.
+Unless a figure says otherwise, it is from ``signoff run signoff/tamset.toml`` at commit
+8f65095, simulated in ngspice at the corners of the locked limits with the OTA, the CMFB and
+the capacitor array taken from their layouts, extracted by Magic with capacitance only, and
+the other blocks from their schematics with estimated wire loads ("extracted core"). The
+start-up figures are from ``signoff sim signoff/tamset.toml startup`` at each corner, commit
+61ee9d5, with the same core. Figures marked "schematic" are from
+``signoff run signoff/tamset_devices.toml`` at commit 03a839e, which keeps every block
+schematic, and figures of a drawn block alone from its own configuration at commit 03a839e.
 
 Pins
 ----
@@ -28,7 +33,7 @@ Pins
    * - vop, von
      - analog out
      - differential output, common mode vcm, 1.4 Vpp differential full scale, valid at the
-       end of phase 2 (clk low)
+       end of phase 2 until p2 falls, at least 0.87 ns after clk rises (see Clocking)
    * - vcm
      - analog in
      - 0.9 V common-mode reference, carries only switched-capacitor charge
@@ -52,7 +57,7 @@ Performance
 -----------
 
 Limits are the specification's. The worst figure over the four corners is given with its
-corner.
+corner; every figure is from the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -63,39 +68,51 @@ corner.
      - Corner
    * - Sample error against 4.00 x input, share of 1.4 V
      - 1%
-     - 0.127%
+     - 0.134%
      - ss_hot
    * - Settling error 90 ns into phase 2, 1.4 Vpp step
      - 0.1%
-     - 0.0031%
+     - 0.0054%
      - ss_cold
-   * - Settling error 45 ns into phase 2 (stretch)
+   * - Settling error 45 ns into phase 2 (stretch, not met)
      - 0.1%
-     - 0.605%
+     - 0.716%
      - ss_hot
    * - Closed-loop gain
      - 3.96 to 4.04
      - 3.990
      - ss_hot
+   * - Closed-loop gain, 30 mismatch samples of the MIM units and transistors
+     - 3.96 to 4.04
+     - 3.9897 to 3.9925
+     - tt
    * - Phase margin, differential loop
      - 55 degrees
-     - 87.1 degrees
+     - 86.8 degrees
      - ff_cold
    * - Phase margin, common-mode loop, each phase held
      - 55 degrees
-     - 85.3 degrees (phase 1)
+     - 87.0 degrees
      - ss_hot
+   * - Phase margins in test mode, sense gates closed onto the pad and tester
+     - 55 degrees
+     - 99.5 degrees (common mode), 99.7 degrees (differential)
+     - ff_cold
    * - Sampled output noise, differential, estimate
      - 600 uV rms
-     - 451 uV rms
+     - 443 uV rms
      - ss_hot
    * - SFDR, 1.4 Vpp output at 507.8 kHz, 128 samples
      - 60 dB
-     - 78.5 dB
+     - 75.4 dB
+     - ff_cold
+   * - SFDR, tone in bin 61 of 128 (2.3828 MHz), ``make sfdr61`` at commit 95d1bdc
+     - 60 dB
+     - 72.3 dB (73.9 dB at tt)
      - ss_hot
    * - Input-referred offset, 3 sigma, 30 samples
      - 15 mV
-     - 4.43 mV
+     - 4.41 mV
      - tt
    * - Power, clocks running
      - 4.5 mW
@@ -104,7 +121,12 @@ corner.
    * - Start-up from a 1 us supply ramp
      - 10 us
      - 2.0 us
-     - ss_hot
+     - tt, ss_hot, ss_cold
+
+The noise at the other corners is 390 uV (tt), 339 uV (ss_cold) and 352 uV (ff_cold). The
+crossings of the specification's ranges, with every block schematic, are in the crossings
+record, Crossings; the held noise bench gives no value at the two 125 C crossings
+there.
 
 The noise is an estimate. ngspice has no periodic noise analysis, so each phase is run in
 .noise with its switches held, integrated from 1 kHz to 10 GHz, and the two phases are added
@@ -121,8 +143,9 @@ through C2 with the OTA input capacitance of the plan's budget (0.27 pF).
 Clocking
 --------
 
-The phases are made on chip from clk. p1 and p2 do not overlap, and p1e, which releases the
-top plates, falls before p1, so the input charge is taken when the top plates are isolated.
+The phases are made on chip from clk, behind two delay inverters. p1 and p2 do not overlap,
+and p1e, which releases the top plates, falls before p1, so the input charge is taken when the
+top plates are isolated.
 
 .. list-table::
    :header-rows: 1
@@ -132,10 +155,38 @@ top plates, falls before p1, so the input charge is taken when the top plates ar
      - Worst in the stage
    * - Gap between p1 and p2
      - 1 to 3 ns
-     - 1.12 ns (ff_cold) to 2.71 ns (ss_hot)
+     - 1.05 ns (ff_cold) to 2.71 ns (ss_hot)
    * - p1e falls ahead of p1
      - 0.5 ns
-     - 0.76 ns (ff_cold)
+     - 0.75 ns (ff_cold)
+
+Output-valid time. The output holds its amplified value until p2 falls; in the non-overlap gap
+after that the OTA runs open loop and the output jumps by up to 0.3 V. A next stage must
+therefore sample (open its sampling gate) within the output-valid time after clk rises:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - p2 falls after clk rises (output-valid time)
+     - The bench's next-stage gate opens after clk rises
+     - Margin (row at least 0.3 ns)
+   * - tt
+     - 1.18 ns
+     - 0.38 ns
+     - 0.80 ns
+   * - ss_hot
+     - 1.63 ns
+     - 0.51 ns
+     - 1.12 ns
+   * - ss_cold
+     - 1.49 ns
+     - 0.53 ns
+     - 0.96 ns
+   * - ff_cold
+     - 0.87 ns
+     - 0.38 ns
+     - 0.49 ns
 
 Test mode
 ---------
@@ -170,9 +221,53 @@ the output about 0.35% low, from a block run of the switch netlists. Lowering te
 edge after it, with the clock released while clk is low, so the first phase after the test
 is a whole phase 1.
 
-The held output drifts with the leakage of the top-plate switches. At 125 C each top plate
-loses about 52 pA (switch netlists, block run at ss_hot). A difference of 5 pA between the
-two sides moves the output by about 10 uV/us, so the reading must be taken within about
-45 us of F6 at 125 C for 0.1 mV of input-referred drift. Leakage falls about 7,500 times by
-27 C, where the hold time is not a constraint. These are estimates from the leakage of each
-gate, because the hold-drift bench is not built yet.
+The held output drifts with the leakage of the top-plate switches, which is largest at 125 C.
+The hold bench holds phase 2 in offset mode through the pad and tester load at ss_hot and takes
+every leakage current from one side, so that the whole of it appears as a differential drift.
+Over 2 us from the first reading to the last it drifts 0.31 mV input-referred, against the
+0.5 mV of the hold_drift row, so the hold-to-read time is 2 us at 125 C. The bench reads
+nothing at lower temperatures, where the leakage is orders of magnitude smaller.
+
+Layout
+------
+
+The OTA, the CMFB and the capacitor array are drawn in Magic from the kit's device
+generators, one Tcl script a block under layout/. Each has its own configuration of kind
+analog, which at commit 03a839e passed DRC, LVS and its row on the extracted block at all four
+corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Matching
+     - Row on the extracted block
+   * - tamset_ota
+     - 62.7 x 61.1 um
+     - input pair interdigitated in common centroid with end dummies and a guard ring,
+       sources and sinks each in one matched row
+     - open-loop gain at the terminals with the outputs at vcm: 66.6 dB at worst (ss_hot),
+       limit 66 dB
+   * - tamset_cmfb
+     - 45.5 x 27.1 um
+     - capacitors and gates symmetric about the axis of the two outputs, half-size charge
+       dummies on cmc
+     - common-mode correction share 0.656 to 0.658 of the error each period (0.6 to 0.74),
+       cmc moves 43.6 mV at least for 50 mV at the outputs (40 to 60), gate time constant
+       4.58 ns at worst (ss_cold, limit 9.5 ns)
+   * - tamset_caps
+     - 124.4 x 102.7 um
+     - C1 and C2 units in common centroid with a full ring of dummy units, both sides routed
+       alike
+     - C1/C2 ratio error 0.0025% at worst (ff_cold), limit 0.4%
+
+The extracted array is about 4.5% above the schematic in each capacitor (plate and fringe
+capacitance to substrate), which leaves the ratio unchanged. The plots are from
+``make layout-plots`` (flow/layout_png.py) at commit 3e5c52b.
+
+.. image:: plots/layout_ota.png
+
+.. image:: plots/layout_cmfb.png
+
+.. image:: plots/layout_caps.png

@@ -148,13 +148,14 @@ Noise of the source pair
 
 The PMOS sources of the OTA (300/0.7 at 200 uA) had a transconductance of 1.59 times that of
 the input pair at ss_hot, and with the sinks the OTA's thermal noise factor was 3.3. The
-sources and their bias replicas are now 1.05 um long, which raises their Vdsat as far as the
-ss_cold headroom allows. The noise at ss_hot fell from 451 to 448 uV on the schematic and
-reads 443 uV with the extracted core (noise bench at ss_hot, commit eb3e530), against the
-limit of 600 uV. The aim of 425 uV is not reached. The phase-2 contributions printed by the
-held noise bench of signoff/tamset_devices.toml are the sinks 34.8%, the input pair 28.2% and
-the sources 20.4%, so the sinks, which the headroom at ss_cold does not let grow longer, now
-lead.
+sources and their bias replicas are now 1.05 um long, which raises their Vdsat and lowers
+their gm; the ota_headroom row then reads 60.7 mV against its 50 mV at worst (ff_cold,
+signoff/tamset_devices.toml, commit 03a839e), which leaves little room for more. The noise at ss_hot fell from 451 to 448 uV on the schematic and
+reads 443 uV with the extracted core (``signoff run signoff/tamset.toml`` at commit 8f65095),
+against the limit of 600 uV. The aim of 425 uV is not reached. The phase-2 contributions
+printed by the held deck of signoff/tamset_devices.toml at tt (commit 03a839e, schematic) are
+the sinks 36.4%, the input pair 28.4% and the sources 22.4%. The row stays met with 26%
+margin; the aim stays missed.
 
 Noise operating point from the fallback
 ---------------------------------------
@@ -190,5 +191,43 @@ ss_hot and ss_cold had not finished after ten CPU-minutes, where ff_cold took ab
 minute. A copy of the settle deck at tt did not reach 20 ns in 80 CPU-seconds with
 ``option klu``, and reached 300 ns in 14 CPU-seconds, load and operating point included,
 without it. The transient benches now use ngspice's own sparse solver, and settle and gain
-take under about a minute each at every corner (``signoff sim signoff/tamset.toml settle``
-and ``gain`` at each corner, commit 3e5c52b with the solver option removed).
+take about a minute each at every corner (``signoff sim signoff/tamset.toml settle`` and
+``gain`` at each corner, commit 95d1bdc).
+
+Start-up read in the next stage's kick
+--------------------------------------
+
+With the extracted core the start-up bench gave no value at tt and ff_cold ("still settling
+at the end of the record") and 6.6 us at ss_cold, where it had read 2.0 and 1.8 us on the
+schematic. It still read the output common mode 1 ns before p2 fell, which since the phases
+lag clk is after clk rises, when the next stage's sampling gate starts to switch, inside the
+15 mV kick that the switching gives the outputs. It now reads at clk rising, as the other benches do. The reading then
+still wandered by about 1.8 mV from period to period after the stage had settled, against
+its 1 mV criterion: the trapezoidal rule rang from step to step (about 0.1 mV at each 2 ns
+step) and the charge of the switched-capacitor common-mode loop drifted with it. A 1 ns step
+limit left the wander as it was; Gear integration brought it to 0.09 mV and the start-up
+time at tt to 2.0 us (a copy of the deck at tt), and the bench now uses Gear. The start-up
+figures are in the datasheet.
+
+Held transients stop at 125 C with the schematic core
+-----------------------------------------------------
+
+Without its estimated wire loads, which left the OTA and CMFB schematics when their layouts
+took over, the held decks that keep the core schematic stop in their first time step at
+125 C: the held deck of signoff/tamset_devices.toml at ss_hot (initial time point, at
+xota.tail) and the held noise deck of the crossings at fast_hot and slow_low_passives. Before
+that was seen, a held deck went on after a failed transient and read its starting point; at
+fast_hot the secant trim of cmc then ran away to -13.5 V and ngspice sat in source stepping.
+The decks now end when the held transient stops early, so their rows fail. Gear integration,
+itl4 = 200, gmin = 1e-15, rshunt = 1e12, cshunt of 1e-17 and 1e-15 F, reltol = 1e-4,
+trtol = 1 and a first clock edge delayed by one period did not get the ss_hot deck through
+(scratch copies). The same decks with the extracted core, which carries its own wiring
+capacitance, run at ss_hot. Both cases are listed in signoff/pending.
+
+Datasheet SFDR plot off the bench's figure
+------------------------------------------
+
+The SFDR plot printed 82.6 dB at ss_hot where the bench read 81.8 dB from the same record. The
+plot took the supply from the peak of p2, the bench from the corner, so the clk threshold,
+and with it the reading instant, differed by a few picoseconds near the next stage's kick.
+The plot now takes the supply from the deck of the run.

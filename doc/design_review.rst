@@ -2,9 +2,14 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, and a second reading of the plan and
-the specification added D1 and D2. Each row gives the failing case, its severity, the fix and
-the test or run that covers it now. Results are from the schematic, in the run
-``signoff run signoff/tamset.toml`` at commit 72049f5, unless the row says otherwise.
+the specification added D1 and D2. The first whole-stage schematic was reviewed in turn (V1
+to V6), and then the plan for the drawn core, the model and the logic (W1 to W5). Each row
+gives the failing case, its severity, the fix and the test or run that covers it now.
+
+Results are from ``signoff run signoff/tamset.toml`` at commit 8f65095, in which the OTA,
+the CMFB and the capacitor array are simulated from their layouts, extracted by Magic with
+capacitance only, and every other block from its schematic with its estimated wire loads
+("extracted core"). Rows that name another run or say "schematic" are from that run.
 
 .. list-table::
    :header-rows: 1
@@ -24,10 +29,14 @@ the test or run that covers it now. Results are from the schematic, in the run
        cmc is then trimmed so that the outputs sit where the transient left them, because
        with cmc held the output common mode has no DC feedback.
      - loop and noise benches, rows loop_op_* and noise_op_*, every corner and both phases.
-       Phases within 0.0004% of the supply of their rails, every OTA device saturated (lowest
-       Vds - Vdsat 76 mV), cmc within 0.07 mV of its transient level. The output
-       common mode is within 5 mV of vcm in phase 2 (4.7 mV at most) but 9.3 (tt) to 15.1 (ff_cold) mV off in
-       phase 1, which is open and listed.
+       Phases within 0.0004% of the supply of their rails, cmc within 0.011 mV of its
+       transient level, and the output common mode within 3.45 mV of vcm in the loop bench and
+       3.83 mV in the noise bench, both phases, at every corner (see V1). Every OTA device
+       saturated at tt, ss_cold and ff_cold (lowest Vds - Vdsat 60.4 mV, ff_cold) in the held
+       deck of signoff/tamset_devices.toml, which keeps the core schematic; at ss_hot its
+       held transient stops at the first time point, so that row has no value there and is
+       listed. A held deck now ends when its transient stops early, so its rows fail rather
+       than read the starting point.
    * - R2
      - The latch clock gate has no reset, so with clk held high at a DC analysis the phases
        are undefined.
@@ -41,56 +50,59 @@ the test or run that covers it now. Results are from the schematic, in the run
      - serious
      - .ic on the floating nodes, a pre-roll before every record, and a settled check at the
        record start.
-     - sfdr and offset benches fail unless the output common mode is within 1 mV and the OTA
-       tail current within 0.1% of a later sample with the same input. sfdr at every corner
-       and offset in all 30 samples passed it. The whole-stage transient costs 9.1
-       CPU-seconds a simulated microsecond at ss_cold (stage bench, with eight runs side by
-       side), and up to 15.1 at ff_cold, above the plan's 12. The figure is printed and
-       gates nothing, because CPU time depends on the load of the machine.
+     - sfdr and offset benches fail unless the output common mode is within 1 mV and the mean
+       supply current over a clock period within 0.1% of a later sample with the same input
+       (the OTA's tail current can no longer be read once it is drawn, W1). sfdr at every
+       corner and offset in all 30 samples passed it. The whole-stage transient with the
+       extracted core costs 12.7 (tt) to 17.8 (ff_cold) CPU-seconds a simulated microsecond
+       (stage bench, with five runs side by side), above the plan's 12. The figure is printed
+       and gates nothing, because CPU time depends on the load of the machine.
    * - R4
      - OTA gain at the swing peaks falls about 3 times, so HD3 approaches the SFDR limit.
      - serious
      - Gain of at least 60 dB with each output at vcm +- 0.35 V, headroom budgeted at ss_hot.
-     - ota bench, rows ota_gain and ota_gain_swing: 67.0 dB at vcm and 61.5 dB at the
-       swing ends, worst at ss_hot. sfdr row 78.5 dB at worst (ss_hot).
+     - ota bench (signoff/tamset_devices.toml, schematic), rows ota_gain and
+       ota_gain_swing: 66.7 dB at vcm and 61.1 dB at the swing ends, worst at ss_hot. The
+       drawn OTA's own configuration reads 66.6 dB at its terminals (ss_hot). sfdr row 75.4 dB
+       at worst (ff_cold), extracted core.
    * - R5
      - nfet_01v8 input pair leaves the tail in triode at ss_cold.
      - serious
      - nfet_01v8_lvt pair near 100 uA a device, gm/Id above 14.
-     - ota bench with the input common mode at vcm + 50 mV, row ota_headroom: lowest
-       Vds - Vdsat 76.8 mV (ss_cold), limit 50 mV.
+     - ota bench with the input common mode at vcm + 50 mV, row ota_headroom
+       (signoff/tamset_devices.toml, schematic): lowest Vds - Vdsat 60.7 mV (ff_cold), limit
+       50 mV.
    * - R6
      - Offset budget against the kit's mismatch coefficients is marginal.
      - serious
-     - Pair of at least 40 um2 a device (42 um2 used), pfet_01v8 sources of 210 um2,
-       nfet_01v8 sinks of 70 um2 a side.
-     - offset row, 30 samples at tt: 4.43 mV 3 sigma input-referred, limit 15 mV.
-       OTA-only offset row ota_offset: 5.39 mV against the hand budget of 5.34 mV, so the
-       OTA-only row is listed as a miss.
+     - Pair of at least 40 um2 a device (42 um2 used), pfet_01v8 sources of 315 um2 (210 um2
+       before V2 lengthened them), nfet_01v8 sinks of 70 um2 a side.
+     - offset row, 30 samples at tt, extracted core: 4.41 mV 3 sigma input-referred, limit
+       15 mV. OTA-only row ota_offset (signoff/tamset_devices.toml, schematic): met, see V3.
    * - R7
      - Settling budget used nominal capacitors and single-pole settling.
      - serious
      - Floor recomputed at high capacitance: tau <= 8.8 ns, gm1 >= 0.96 mS.
-     - settle row at every corner: 0.0031 % worst at 90 ns. ota bench gm1 1.35 mS at
-       ss_hot. loop bench: differential phase margin 87.1 degrees at worst, unity-gain
-       frequency 18.5 MHz at ss_hot with the corner's capacitors, which with gm1 and beta
-       (0.247, read on the top plates without the OTA input capacitance) implies a C_Ltot of
-       2.89 pF, above the budget's 1.88 pF. Settling still meets its row with a wide margin.
-       These three figures are from ``signoff sim signoff/tamset.toml loop --corner ss_hot``
-       after the run above.
+     - settle row at every corner, extracted core: 0.0054% worst at 90 ns (ss_cold). loop
+       bench: differential phase margin 86.8 degrees at worst (ff_cold), unity-gain frequency
+       17.9 MHz at ss_hot. ota bench gm1 1.35 mS at ss_hot, and the held deck of
+       signoff/tamset_devices.toml (schematic, commit 03a839e) reads an implied C_Ltot of 2.45
+       (ff_cold) to 2.74 pF (ss_cold), above the budget's 1.88 pF; at ss_hot that deck gives
+       no value (listed). Settling still meets its row with a wide margin.
    * - R8
      - Phase 2 moves the OTA input common mode by -0.65 times the input common-mode error.
      - minor
      - Input common mode specified as vcm +- 50 mV, sources referred to the vcm pin.
-     - The benches refer the sources to the vcm pin. The crossing run with the input common
-       mode at both ends at ss_cold is not yet run (listed as crossings).
+     - The benches refer the sources to the vcm pin. Crossing run with the input common mode
+       at vcm + 50 mV and vcm - 50 mV at slow_cold: sample error 0.069% and 0.066%, limit 1%
+       (the crossings record).
    * - R9
      - Leakage at 125 C makes the held test-mode output drift.
      - minor
      - The datasheet gives the longest hold-to-read time against temperature.
-     - Leakage of each gate at 125 C was read from the switch netlists in a block run
-       (52 pA out of each top plate). The hold-drift bench at ss_hot is not built yet
-       (listed as hold_drift).
+     - hold bench at ss_hot, extracted core, row hold_drift: phase 2 held through the pad
+       load with every leakage current taken from one side drifts 0.306 mV input-referred
+       over the datasheet's 2 us, limit 0.5 mV.
    * - R10
      - Minimum-length lvt switches are about 3 times slower at ss_cold.
      - minor
@@ -105,8 +117,9 @@ the test or run that covers it now. Results are from the schematic, in the run
      - The settle, gain and loop decks must take the extracted netlists of tamset_ota,
        tamset_cmfb and tamset_caps in the stage and fail if one is missing. Schematics still
        simulated keep their wire loads.
-     - Not built yet, since no block is drawn (listed as extracted_core). Every block file
-       carries its wire-load estimates now.
+     - signoff/tamset.toml gives the three drawn cells their layout with capacitance-only
+       extraction, so every stage bench simulates them. Their schematics no longer carry wire loads; the blocks still schematic keep
+       theirs. Gain 3.990 (ss_hot) to 3.994 (ss_cold) on the extracted core.
    * - D2
      - The 1 pF next-stage load stays on in phase 1, where the next stage has disconnected it
        and C2 has left the outputs, so the phase-1 common-mode loop is checked with four
@@ -115,5 +128,107 @@ the test or run that covers it now. Results are from the schematic, in the run
      - The next stage is a kit transmission gate and a 1 pF MIM capacitor per side, closed
        only while clk is low, with its plate returned to vcm while clk is high. The
        common-mode loop is measured with each phase held and the lower margin is reported.
-     - loop bench at every corner: common-mode phase margin 85.3 degrees at worst in phase 1
-       and 88.8 degrees at worst in phase 2, limit 55 degrees.
+     - loop bench at every corner, extracted core: common-mode phase margin 86.97 degrees
+       at worst (ss_hot, the lower of the two held phases), limit 55 degrees.
+   * - V1
+     - Held phase 1 put the output common mode 9.3 mV (tt) to 15.1 mV (ff_cold) from vcm,
+       against the 5 mV of loop_op_common_mode and noise_op_common_mode, because the CMFB's
+       phase-2 gates at cmc inject unequal channel charge while Cc alone holds cmc.
+     - serious
+     - Half-size charge dummies on cmc, source and drain shorted, gated by the opposite
+       phase, take back the charge of each cmc gate (cmc sits near 0.7 V, where the nfet of
+       each gate carries most of it).
+     - loop and noise benches at every corner, extracted OTA and CMFB, commit 3e5c52b: phase 1
+       within 2.68 (tt), 1.66 (ss_hot), 2.03 (ss_cold) and 3.45 mV (ff_cold) of vcm in the
+       loop bench and at most 3.12 mV (ff_cold) in the noise bench; both rows met.
+   * - V2
+     - The OTA's PMOS sources had gm of 1.59 gm1 at ss_hot and the thermal noise factor was
+       3.3; phase-2 noise 359 uV at ss_hot.
+     - serious
+     - Sources and their bias replicas lengthened from 0.7 to 1.05 um, which raises their
+       Vdsat; the ota_headroom row then reads 60.7 mV against 50 mV at worst. The held bench of
+       signoff/tamset_devices.toml prints the largest device contributions of phase 2.
+     - noise bench at ss_hot, extracted core: 443.2 uV (phase 1 266.4, phase 2 354.2), limit
+       600 uV; the aim of 425 uV is missed and the row is met. Phase-2 contributions from
+       ``signoff run signoff/tamset_devices.toml`` at commit 03a839e, schematic, tt: sinks
+       36.4%, input pair 28.4%, sources 22.4%. At ss_hot that deck's held transient stops at
+       its first time point (listed), so the contributions there are not printed.
+   * - V3
+     - The OTA-only offset bench read a mean of -0.47 mV over 30 samples.
+     - serious
+     - Without mismatch the bench reads 1.8e-12 mV, so neither bench nor circuit has a
+       systematic term. 300 samples at tt give a mean of -0.17 mV with a standard error of
+       0.09 mV and a sigma of 1.52 mV, so -0.47 mV was the sampling error of 30 samples.
+     - ota_offset row of signoff/tamset_devices.toml, 30 samples at tt: 3 sigma -4.68 to
+       +3.79 mV (sigma 1.41 mV), limit 5.34 mV, met. Stage offset bench on a scratch copy with
+       5 mV in series with one OTA input (a source between tn and the OTA's inn): 5.599 mV
+       against 0.0004 mV without it, predicted 5 x 2.27 / 2.0 = 5.675 mV, within 1.4%.
+   * - V4
+     - No bench measured the loop margins with the sense gates closed onto the 5 pF pad and
+       10 pF tester.
+     - serious
+     - test_loop deck: phase 2 held, the logic outputs driven from sources at their levels in
+       the offset-mode hold, and a row that fails unless the bus follows the outputs at the
+       operating point.
+     - rows test_mode_phase_margin_differential, test_mode_phase_margin_common_mode and
+       test_mode_sense_closed at every corner, extracted core: differential margin 105.3
+       (tt), 113.2 (ss_hot), 131.7 (ss_cold) and 99.7 degrees (ff_cold), common-mode margin
+       105.6, 114.7, 129.6 and 99.5 degrees, limit 55; the bus within 2.19 mV of the outputs
+       at the operating point at every corner (limit 10 mV; an open gate leaves it near 0 V).
+   * - V5
+     - benches/held_stage.inc repeats the top-level wiring by hand.
+     - minor
+     - tests/test_wiring.py compares the instances of the held stage and of the test-mode deck
+       with netlist/tamset.spice, apart from the probed nets tp, tn and cmc and the five logic
+       outputs that the test-mode deck drives.
+     - pytest in CI, passing.
+   * - V6
+     - When p2 falls the output jumps by up to 0.3 V, so a next stage that samples after p2
+       falls takes a large error.
+     - serious
+     - Every bench reads the output at clk rising. Two inverters of 0.8 um channel delay the
+       phases behind clk so that the next-stage gate has opened before p2 falls.
+     - stage bench at every corner, row stage_output_valid (at least 0.3 ns between the
+       opening of the next-stage gate and p2 falling), extracted core: p2 falls 1.18 (tt),
+       1.63 (ss_hot), 1.49 (ss_cold) and 0.87 ns (ff_cold) after clk rises, the next-stage
+       gate opens at 0.38, 0.51, 0.53 and 0.38 ns, margins 0.80, 1.12, 0.96 and 0.49 ns. The
+       datasheet gives the delay from clk rising to p2 falling as the output-valid time.
+   * - W1
+     - Once the OTA is drawn the stage simulates Magic's flat netlist with renumbered
+       devices, so every @m read would void its run.
+     - serious
+     - The benches of signoff/tamset.toml read only nets and currents of bench sources; the
+       settled checks use the mean supply current over a clock period. The device-level rows
+       (ota_*, held_op_saturation, gm1 and the implied C_Ltot, the noise contributions) are
+       in signoff/tamset_devices.toml, every block schematic.
+     - No deck of signoff/tamset.toml contains an @m read (benches/ota.sp and
+       benches/held_devices.sp, which do, belong to signoff/tamset_devices.toml). Both
+       configurations run in CI. In the run above every stage bench took the three drawn cells
+       from Magic's extraction (its cell netlists say "extracted by Magic"), and settling,
+       gain and both phase margins are met at every corner.
+   * - W2
+     - A circuit fault planted in a drawn block changes nothing that the stage simulates.
+     - serious
+     - The fault that moves the model goes into a block that stays schematic.
+     - Not built yet: it comes with the model (listed as fault_model).
+   * - W3
+     - At 90 ns the transistors have settled, so model agreement there compares static gain
+       error only.
+     - serious
+     - A project row comparing model and transistors at 45 ns at every corner.
+     - Not built yet: it comes with the model (listed as model and model_agreement).
+   * - W4
+     - The loop bench holds the logic in reset, which opens the sense gates, so a test-mode
+       margin measured there prints the normal-mode margins.
+     - serious
+     - The test-mode deck of V4, with its own operating-point check.
+     - test_mode_sense_closed at every corner, see V4; the wiring test lists the five logic
+       outputs as the only exceptions of that deck.
+   * - W5
+     - A reset test that starts with rst_n low gives no reset event, and initial values in
+       the RTL would pass it.
+     - serious
+     - One command bench named logic runs both Icarus runs, rst_n starts unknown and falls at
+       1 ns with clk high.
+     - Not built yet: it comes with the logic bench (listed as logic_bench and
+       logic_reset_test).

@@ -30,27 +30,47 @@ inject no signal-dependent charge.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (no block is drawn yet),
-made by `signoff run signoff/tamset.toml` at commit 72049f5. Limits are the specification's.
+Every figure below is from `signoff run signoff/tamset.toml` at commit 8f65095, in which the
+OTA, the CMFB and the capacitor array are simulated from their layouts, extracted by Magic
+with capacitance only, and the bias, switches, clock generator, test multiplexer and logic from
+their schematics with estimated wire loads (marked "extracted core"). The start-up row is from
+`signoff sim signoff/tamset.toml startup --corner CORNER` at commit 61ee9d5, after its
+reading was moved to clk rising. Limits are the specification's.
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| sample error against 4.00 x input, % of 1.4 V | 1 | 0.099 | 0.127 | 0.089 | 0.096 |
-| settling error at 90 ns, 1.4 Vpp step, % | 0.1 | 0.0016 | 0.0009 | 0.0031 | 0.0007 |
-| settling error at 45 ns (stretch, gates nothing), % | 0.1 | 0.108 | 0.605 | 0.104 | 0.015 |
-| closed-loop gain, V/V | 3.96 to 4.04 | 3.992 | 3.990 | 3.993 | 3.992 |
-| phase margin, differential loop, degrees | 55 | 88.1 | 89.6 | 91.9 | 87.1 |
-| phase margin, common-mode loop, lower held phase, degrees | 55 | 86.2 | 85.3 | 85.5 | 87.6 |
-| sampled output noise, estimate, uV rms | 600 at ss_hot | 398 | 451 | 346 | 360 |
-| SFDR, 1.4 Vpp at 507.8 kHz, dB | 60 | 85.7 | 78.5 | 86.1 | 90.7 |
-| input-referred offset, 3 sigma of 30 samples, mV | 15 | 4.43 | | | |
-| power, clocks running, mW | 4.5 at tt | 0.84 | | | |
-| start-up from a 1 us supply ramp, us | 10 | 2.0 | 2.0 | 1.8 | 1.8 |
+| Figure | Source | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| sample error against 4.00 x input, % of 1.4 V | extracted core | 1 | 0.095 | 0.134 | 0.084 | 0.107 |
+| settling error at 90 ns, 1.4 Vpp step, % | extracted core | 0.1 | 0.0003 | 0.0012 | 0.0054 | 0.0015 |
+| settling error at 45 ns (stretch, gates nothing), % | extracted core | 0.1 | 0.129 | 0.716 | 0.118 | 0.020 |
+| closed-loop gain, V/V | extracted core | 3.96 to 4.04 | 3.992 | 3.990 | 3.994 | 3.991 |
+| gain, 30 mismatch samples, V/V | extracted core | 3.96 to 4.04 | 3.9897 to 3.9925 | | | |
+| phase margin, differential loop, degrees | extracted core | 55 | 88.0 | 89.6 | 91.9 | 86.8 |
+| phase margin, common-mode loop, lower held phase, degrees | extracted core | 55 | 88.2 | 87.0 | 87.6 | 90.1 |
+| phase margins in test mode, differential / common mode, degrees | extracted core | 55 | 105.3 / 105.6 | 113.2 / 114.7 | 131.7 / 129.6 | 99.7 / 99.5 |
+| sampled output noise, estimate, uV rms | extracted core | 600 at ss_hot | 390 | 443 | 339 | 352 |
+| SFDR, 1.4 Vpp at 507.8 kHz, dB | extracted core | 60 | 77.7 | 81.8 | 77.0 | 75.4 |
+| input-referred offset, 3 sigma of 30 samples, mV | extracted core | 15 | 4.41 | | | |
+| power, clocks running, mW | extracted core | 4.5 at tt | 0.84 | | | |
+| start-up from a 1 us supply ramp, us | extracted core | 10 | 2.0 | 2.0 | 2.0 | 1.8 |
+| output valid after clk rises (p2 falls), ns | extracted core | | 1.18 | 1.63 | 1.49 | 0.87 |
+| held test-bus drift over 2 us at 125 C, input-referred, mV | extracted core | 0.5 | | 0.31 | | |
 
 The noise limit and the power limit hold at the corner named. The noise at the other corners
-is printed by the same bench and gates nothing. The rows of the model and of the test-mode
-logic's bench, reset test and flow are not built yet. signoff/pending lists them with every
-other open item, so `signoff run` ends SIGNOFF OPEN, not SIGNOFF PASS.
+is printed by the same bench and gates nothing. The OTA's device-level rows (open-loop gain,
+headroom, gm1, offset) are from the schematic in `signoff run signoff/tamset_devices.toml`,
+and each drawn block has its own configuration with DRC, LVS and one row on the extracted
+block (signoff/tamset_ota.toml, tamset_cmfb.toml, tamset_caps.toml); the datasheet gives
+their figures. The crossings of the specification's ranges are recorded in the document Crossings (doc/).
+The rows of the model and of the test-mode logic's bench, reset test and flow are not built
+yet. signoff/pending lists them with every other open item, so `signoff run` ends SIGNOFF
+OPEN, not SIGNOFF PASS.
+
+Layout of the drawn core (Magic, from the kit's device generators; plots by
+`make layout-plots`):
+
+| OTA, 62.7 x 61.1 um | CMFB, 45.5 x 27.1 um | capacitor array, 124.4 x 102.7 um |
+|---|---|---|
+| ![OTA](doc/plots/layout_ota.png) | ![CMFB](doc/plots/layout_cmfb.png) | ![array](doc/plots/layout_caps.png) |
 
 ## Set-up and use
 
@@ -62,12 +82,15 @@ Two commands do everything on a fresh machine with the tools below, from a clone
 | install the packages and pass every test and sign-off check | `bash .ci/run` |
 
 `.ci/run` installs the Debian and Python packages that the project uses and then runs
-`make test`, which runs the measurement tests with pytest and `signoff run` on every
-configuration in signoff/. `make` alone synthesises the test-mode logic into
-build/tamset_logic.spice.
+`make test`, which synthesises the test-mode logic, draws the core with `make layout`, runs the
+measurement tests with pytest and then `signoff run` on every configuration in signoff/.
+`make` alone synthesises the test-mode logic into build/tamset_logic.spice. Two longer runs
+stay outside CI and are recorded in the document Crossings: `make crossings` (the crossings of the
+specification's ranges) and `make sfdr61` (SFDR with the tone in bin 61 of 128).
 
 The project needs these tools on PATH, as the machine image provides them: ngspice, Yosys with
-read_slang, and `signoff`, the sign-off command that judges the benches against the locked
+read_slang, Magic and Netgen (layout, extraction and LVS), KLayout's Python module for the
+layout plots, and `signoff`, the sign-off command that judges the benches against the locked
 limits. SKY130 (sky130A) must be under PDK_ROOT (default /opt/pdk). The last line of
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing check is listed in signoff/pending, which CI prints.
@@ -77,9 +100,10 @@ failing check is listed in signoff/pending, which CI prints.
 | Folder | Contents |
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit a block, and the top level tamset.spice |
+| layout/ | one Magic Tcl script a drawn block (OTA, CMFB, capacitor array); `make layout` writes build/layout/ |
 | rtl/, flow/ | test-mode sequencer in SystemVerilog, its Yosys script and the SPICE writer |
 | benches/ | ngspice decks, one a figure group, with shared bench conditions in .inc files |
 | tamset/ | measurement code (settling, SFDR, noise, offset) and the datasheet plots |
-| signoff/ | the configuration, the locked limits copy and the pending list |
+| signoff/ | the configurations (stage, device-level, one for each drawn block, crossings), the locked limits copy and the pending list |
 | tests/ | pytest tests, their cases, and the planted faults |
-| doc/ | datasheet, design review, design notes and plots |
+| doc/ | datasheet, design review, design notes, crossings record and plots |
