@@ -5,7 +5,7 @@ The specification's ranges are checked at their four lock corners in CI. Its cro
 process, supply, temperature and the passives pull apart, are run once outside CI by
 ``make crossings``, which runs ``signoff run signoff/crossings/tamset_crossings.toml`` with
 every block schematic and its estimated wire loads. The record below is from that run at
-commit 03a839e (``make crossings JOBS=4``), which ended SIGNOFF FAIL. Every figure is from the
+commit ef23418 (``make crossings JOBS=8``), which ended SIGNOFF FAIL on one row. Every figure is from the
 schematic. Results, failures too, are copied from the run folders under
 build/signoff/tamset_crossings/spec/.
 
@@ -126,46 +126,43 @@ Results
      - at most 600
      -
      -
-     - no value: run failed
+     - 495.7
      -
    * - noise_op_common_mode (noise), mV, worse phase
      - at most 5
-     - 4.71
-     - no value: run failed
-     - no value: run failed
-     - 3.81
+     - 4.81
+     - **9.20 (missed)**
+     - **5.37 (missed)**
+     - 2.88
 
-The noise bench printed a total of 345.7 uV at slow_cold and 324.9 uV at fast_high_passives,
-where no row gates it.
+The noise bench printed a total of 345.7 uV at slow_cold, 490.1 uV at fast_hot and 324.9 uV
+at fast_high_passives, where no row gates it.
 
 Failures
 --------
 
-The held-phase noise bench failed at both 125 C crossings. Its transient, which brings the
-stage to the held phase before the operating point is read, stopped in its first time step:
-at fast_hot with "Timestep too small; time = 2.79934e-16 ... trouble with node xota.foldn",
-and at slow_low_passives with "Timestep too small; time = 7.70086e-14 ... trouble with node
-clk". signoff failed both runs from the log. The stage bench, which starts the same circuit
-from initial conditions rather than from the held operating point, runs at both crossings and
-meets its rows there, and the noise bench runs at the lock's ss_hot (ss, 1.7 V, 125 C, high
-passives).
+noise_op_common_mode is missed at the two 125 C crossings: in held phase 1 the output common
+mode sits 9.20 mV from vcm at fast_hot (ff, 1.7 V, 125 C) and 5.37 mV at slow_low_passives,
+against 5 mV (phase 2: 2.83 and 4.69 mV). Phase 1 is where the charge that the CMFB's gates
+inject into cmc set the offset of design review V1, which the half-size charge dummies cancel
+at the lock corners (4.21 mV at worst, ff_cold, extracted core); that the same charge sets it
+at these crossings is likely but not shown. The held figures also carry about 1.5 mV of integration spread (design notes, "Held
+transients stopped at 125 C with the schematic core"), less than the miss at fast_hot. It is
+not mended and is listed in signoff/pending as crossings_held_common_mode. The stage bench,
+which does not hold a phase, meets its sample-error row at both crossings.
 
-Before commit 03a839e the held-phase decks went on after a failed transient and read the
-operating point from its first point; at these two crossings the secant trim of cmc then ran
-away (cmc at -13.5 V in the fourth step at fast_hot) and ngspice sat in source stepping for
-more than ten minutes. The decks now end when the held transient stops early, so every figure
-of the run is missing and its rows fail.
-
-Five variants on a scratch copy of the fast_hot and slow_low_passives decks did not get the
-transient through: a first step of 0.1 ns with a 1 ns limit, Gear integration, and a gmin of
-1e-15 at fast_hot; Gear with a 0.05 ns step at slow_low_passives; and rshunt = 1e12 at both,
-which passed the first step at slow_low_passives but had not reached 3 us after 400 s. Run
-without signoff's ``ng_nomodcheck``, the fast_hot deck stops at the kit's parameter check:
-"u0 at current temperature = -0.00213785 is not positive" for the nfet_01v8 bin used by a
-clock-generator inverter at ff and 125 C. Whether that bin causes the failure is not shown.
-
-The failure is listed in signoff/pending as crossings_noise_hot. The noise row at the lock
-corners is met (see the datasheet).
+The first run of this record, at commit 03a839e, gave no noise figure at the two 125 C
+crossings: the held transient stopped in its first time step (at xota.foldn at fast_hot, at
+clk at slow_low_passives), and signoff failed both runs from the log. Before that commit the
+held decks went on after a failed transient and read the operating point from its first
+point; at fast_hot the secant trim of cmc then ran away (cmc at -13.5 V in the fourth step)
+and ngspice sat in source stepping for more than ten minutes. The held decks now end when
+their transient stops early, and since commit ef23418 their five 1 MH holds are 10 kH through
+the held transient, which let both crossings run (design notes, "Held transients stopped at
+125 C with the schematic core"). Run without signoff's ``ng_nomodcheck``, the fast_hot deck
+stops at the kit's parameter check: "u0 at current temperature = -0.00213785 is not positive"
+for the nfet_01v8 bin used by a clock-generator inverter at ff and 125 C; the runs above keep
+signoff's setting, under which the check is skipped.
 
 SFDR with the tone in bin 61
 ----------------------------

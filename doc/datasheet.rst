@@ -11,7 +11,8 @@ Unless a figure says otherwise, it is from ``signoff run signoff/tamset.toml`` a
 the capacitor array taken from their layouts, extracted by Magic with capacitance only, and
 the other blocks from their schematics with estimated wire loads ("extracted core"). The
 start-up figures are from ``signoff sim signoff/tamset.toml startup`` at each corner, commit
-61ee9d5, with the same core. Figures marked "schematic" are from
+61ee9d5, and the phase margins, noise and test-mode margins from ``signoff sim`` of the loop,
+noise and test_loop benches at each corner, commit ef23418, with the same core. Figures marked "schematic" are from
 ``signoff run signoff/tamset_devices.toml`` at commit 03a839e, which keeps every block
 schematic, and figures of a drawn block alone from its own configuration at commit 03a839e.
 
@@ -125,8 +126,9 @@ corner; every figure is from the extracted core.
 
 The noise at the other corners is 390 uV (tt), 339 uV (ss_cold) and 352 uV (ff_cold). The
 crossings of the specification's ranges, with every block schematic, are in the crossings
-record, Crossings; the held noise bench gives no value at the two 125 C crossings
-there.
+record, Crossings: every row is met there except the held phase-1 output common mode at the
+two 125 C crossings (9.20 mV at fast_hot, against 5 mV), which is listed. The noise there is
+496 uV at worst (slow_low_passives).
 
 The noise is an estimate. ngspice has no periodic noise analysis, so each phase is run in
 .noise with its switches held, integrated from 1 kHz to 10 GHz, and the two phases are added

@@ -71,8 +71,8 @@ common mode by that charge over Cc. cmc sits near 0.7 V, where the nfet of each 
 carries most of the channel charge, so the nfet and pfet of a gate do not cancel. Two
 half-size dummies on cmc, source and drain shorted and gated by the opposite phase, now take
 back the charge of each gate. With the drawn OTA and CMFB in the stage (``signoff sim
-signoff/tamset.toml loop --corner CORNER`` at commit 3e5c52b) held phase 1 sits 2.68 mV (tt),
-1.66 (ss_hot), 2.03 (ss_cold) and 3.45 mV (ff_cold) from vcm, against 5 mV.
+signoff/tamset.toml loop --corner CORNER`` at commit ef23418) the worse held phase sits
+2.68 mV (tt), 1.66 (ss_hot), 2.00 (ss_cold) and 4.21 mV (ff_cold) from vcm, against 5 mV.
 
 CPU time of the whole-stage transient
 -------------------------------------
@@ -153,8 +153,8 @@ their gm; the ota_headroom row then reads 60.7 mV against its 50 mV at worst (ff
 signoff/tamset_devices.toml, commit 03a839e), which leaves little room for more. The noise at ss_hot fell from 451 to 448 uV on the schematic and
 reads 443 uV with the extracted core (``signoff run signoff/tamset.toml`` at commit 8f65095),
 against the limit of 600 uV. The aim of 425 uV is not reached. The phase-2 contributions
-printed by the held deck of signoff/tamset_devices.toml at tt (commit 03a839e, schematic) are
-the sinks 36.4%, the input pair 28.4% and the sources 22.4%. The row stays met with 26%
+printed by the held deck of signoff/tamset_devices.toml at ss_hot (commit ef23418,
+schematic) are the sinks 34.4%, the input pair 28.0% and the sources 20.2%. The row stays met with 26%
 margin; the aim stays missed.
 
 Noise operating point from the fallback
@@ -209,20 +209,35 @@ limit left the wander as it was; Gear integration brought it to 0.09 mV and the 
 time at tt to 2.0 us (a copy of the deck at tt), and the bench now uses Gear. The start-up
 figures are in the datasheet.
 
-Held transients stop at 125 C with the schematic core
------------------------------------------------------
+Held transients stopped at 125 C with the schematic core
+--------------------------------------------------------
 
-Without its estimated wire loads, which left the OTA and CMFB schematics when their layouts
-took over, the held decks that keep the core schematic stop in their first time step at
-125 C: the held deck of signoff/tamset_devices.toml at ss_hot (initial time point, at
-xota.tail) and the held noise deck of the crossings at fast_hot and slow_low_passives. Before
-that was seen, a held deck went on after a failed transient and read its starting point; at
-fast_hot the secant trim of cmc then ran away to -13.5 V and ngspice sat in source stepping.
-The decks now end when the held transient stops early, so their rows fail. Gear integration,
-itl4 = 200, gmin = 1e-15, rshunt = 1e12, cshunt of 1e-17 and 1e-15 F, reltol = 1e-4,
-trtol = 1 and a first clock edge delayed by one period did not get the ss_hot deck through
-(scratch copies). The same decks with the extracted core, which carries its own wiring
-capacitance, run at ss_hot. Both cases are listed in signoff/pending.
+The held decks that keep the core schematic, whose OTA and CMFB no longer carry estimated wire
+loads since their layouts took over, stopped in their first time step at 125 C: the held deck of signoff/tamset_devices.toml at ss_hot (initial time point, at
+xota.tail) and the held noise deck of the crossings at fast_hot and slow_low_passives (at
+xota.foldn and at clk). Before that was seen, a held deck went on after a failed transient and
+read its starting point; at fast_hot the secant trim of cmc then ran away to -13.5 V and
+ngspice sat in source stepping. The decks now end when the held transient stops early, so
+their rows fail.
+
+Gear integration, itl4 = 200, gmin = 1e-15, rshunt = 1e12, cshunt of 1e-17 and 1e-15 F,
+reltol = 1e-4, trtol = 1 and a first clock edge delayed by one period did not get the ss_hot
+deck through (scratch copies). With the five 1 MH holds replaced by 1 Tohm resistors or set to
+1 H the ss_hot deck ran through, and with 1 kH, 10 kH or 30 kH all three decks did, so the huge
+inductors were the trouble; 100 kH failed again at slow_low_passives. The holds are now 10 kH through the held transient
+and 1 MH again for the .op, .ac and .noise that follow, whose bands start a decade above the
+1 MH resonance.
+
+The size of the holds then moved the output common mode at the end of the phase-2 transient
+at ff_cold: 4.59 mV from vcm with 10 kH, 4.94 with 30 kH, 3.44 with 100 kH and 3.45 with 1 MH
+(held loop deck, trapezoidal rule). With Gear integration the same deck read 3.04 mV with
+both 10 kH and 30 kH, and with damped trapezoidal integration (xmu = 0.4) 3.33 and 3.34 mV,
+so the spread comes from the ringing of the trapezoidal rule, as in the start-up bench. But
+Gear stopped the test-mode deck at ss_hot at a clock edge (1.7 us), with a 1 ns step limit it
+stopped the schematic held deck at ss_hot, and xmu = 0.4 stopped that deck at 0.5 us. The
+trapezoidal rule with 10 kH holds is the one setting that ran every held deck at the lock
+corners and at the hot crossings, so it stays, and the held-phase common-mode figures carry
+about 1.5 mV of integration spread; the worst, at ff_cold, is in the datasheet.
 
 Datasheet SFDR plot off the bench's figure
 ------------------------------------------

@@ -9,7 +9,9 @@ gives the failing case, its severity, the fix and the test or run that covers it
 Results are from ``signoff run signoff/tamset.toml`` at commit 8f65095, in which the OTA,
 the CMFB and the capacitor array are simulated from their layouts, extracted by Magic with
 capacitance only, and every other block from its schematic with its estimated wire loads
-("extracted core"). Rows that name another run or say "schematic" are from that run.
+("extracted core"). Rows that name another run are from that run. Figures marked "schematic"
+are from signoff/tamset_devices.toml, which keeps every block schematic: its ota and
+ota_offset benches at commit 03a839e, its held deck at commit ef23418.
 
 .. list-table::
    :header-rows: 1
@@ -30,13 +32,15 @@ capacitance only, and every other block from its schematic with its estimated wi
        with cmc held the output common mode has no DC feedback.
      - loop and noise benches, rows loop_op_* and noise_op_*, every corner and both phases.
        Phases within 0.0004% of the supply of their rails, cmc within 0.011 mV of its
-       transient level, and the output common mode within 3.45 mV of vcm in the loop bench and
-       3.83 mV in the noise bench, both phases, at every corner (see V1). Every OTA device
-       saturated at tt, ss_cold and ff_cold (lowest Vds - Vdsat 60.4 mV, ff_cold) in the held
-       deck of signoff/tamset_devices.toml, which keeps the core schematic; at ss_hot its
-       held transient stops at the first time point, so that row has no value there and is
-       listed. A held deck now ends when its transient stops early, so its rows fail rather
-       than read the starting point.
+       transient level, and the output common mode within 4.21 mV of vcm in the loop bench and
+       4.20 mV in the noise bench, both phases, at every corner (see V1). Every OTA device
+       saturated at every corner (lowest Vds - Vdsat 60.4 mV, ff_cold) in the held deck of
+       signoff/tamset_devices.toml, which keeps the core schematic. The holds are 10 kH
+       through the held transient, since with 1 MH the schematic core failed its first time
+       step at 125 C, and a held deck ends when its transient stops early, so its rows fail
+       rather than read the starting point. Held-phase figures here and in V1, V2, V4 and R7
+       are from ``signoff sim`` of the loop, noise, test_loop and held benches at each corner,
+       commit ef23418.
    * - R2
      - The latch clock gate has no reset, so with clk held high at a DC analysis the phases
        are undefined.
@@ -86,9 +90,9 @@ capacitance only, and every other block from its schematic with its estimated wi
      - settle row at every corner, extracted core: 0.0054% worst at 90 ns (ss_cold). loop
        bench: differential phase margin 86.8 degrees at worst (ff_cold), unity-gain frequency
        17.9 MHz at ss_hot. ota bench gm1 1.35 mS at ss_hot, and the held deck of
-       signoff/tamset_devices.toml (schematic, commit 03a839e) reads an implied C_Ltot of 2.45
-       (ff_cold) to 2.74 pF (ss_cold), above the budget's 1.88 pF; at ss_hot that deck gives
-       no value (listed). Settling still meets its row with a wide margin.
+       signoff/tamset_devices.toml (schematic) reads an implied C_Ltot of 2.45 (ff_cold) to
+       2.85 pF (ss_hot), above the budget's 1.88 pF. Settling still meets its row with a wide
+       margin.
    * - R8
      - Phase 2 moves the OTA input common mode by -0.65 times the input common-mode error.
      - minor
@@ -138,9 +142,11 @@ capacitance only, and every other block from its schematic with its estimated wi
      - Half-size charge dummies on cmc, source and drain shorted, gated by the opposite
        phase, take back the charge of each cmc gate (cmc sits near 0.7 V, where the nfet of
        each gate carries most of it).
-     - loop and noise benches at every corner, extracted OTA and CMFB, commit 3e5c52b: phase 1
-       within 2.68 (tt), 1.66 (ss_hot), 2.03 (ss_cold) and 3.45 mV (ff_cold) of vcm in the
-       loop bench and at most 3.12 mV (ff_cold) in the noise bench; both rows met.
+     - loop and noise benches at every corner, extracted core: the output common mode within
+       2.68 (tt), 1.66 (ss_hot), 2.00 (ss_cold) and 4.21 mV (ff_cold) of vcm in the worse
+       held phase of the loop bench and at most 4.20 mV (ff_cold) in the noise bench; both
+       rows met. The figures carry about 1.5 mV of integration spread (design notes, "Held
+       transients stopped at 125 C with the schematic core").
    * - V2
      - The OTA's PMOS sources had gm of 1.59 gm1 at ss_hot and the thermal noise factor was
        3.3; phase-2 noise 359 uV at ss_hot.
@@ -149,10 +155,9 @@ capacitance only, and every other block from its schematic with its estimated wi
        Vdsat; the ota_headroom row then reads 60.7 mV against 50 mV at worst. The held bench of
        signoff/tamset_devices.toml prints the largest device contributions of phase 2.
      - noise bench at ss_hot, extracted core: 443.2 uV (phase 1 266.4, phase 2 354.2), limit
-       600 uV; the aim of 425 uV is missed and the row is met. Phase-2 contributions from
-       ``signoff run signoff/tamset_devices.toml`` at commit 03a839e, schematic, tt: sinks
-       36.4%, input pair 28.4%, sources 22.4%. At ss_hot that deck's held transient stops at
-       its first time point (listed), so the contributions there are not printed.
+       600 uV; the aim of 425 uV is missed and the row is met. Phase-2 contributions printed by
+       the held deck of signoff/tamset_devices.toml (schematic) at ss_hot: sinks 34.4%, input
+       pair 28.0%, sources 20.2%.
    * - V3
      - The OTA-only offset bench read a mean of -0.47 mV over 30 samples.
      - serious

@@ -35,7 +35,9 @@ OTA, the CMFB and the capacitor array are simulated from their layouts, extracte
 with capacitance only, and the bias, switches, clock generator, test multiplexer and logic from
 their schematics with estimated wire loads (marked "extracted core"). The start-up row is from
 `signoff sim signoff/tamset.toml startup --corner CORNER` at commit 61ee9d5, after its
-reading was moved to clk rising. Limits are the specification's.
+reading was moved to clk rising, and the phase margins, noise and test-mode margins from
+`signoff sim` of the loop, noise and test_loop benches at each corner at commit ef23418,
+after the held decks' holds changed (the same figures to the digits shown as at 8f65095). Limits are the specification's.
 
 | Figure | Source | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
