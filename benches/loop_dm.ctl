@@ -22,8 +22,18 @@ let loop_phase = 180/pi*cph(loop_gain)
 let unity = -1
 meas ac unity when loop_db=0 fall=1
 set loop_plot = $curplot
+* a failed meas leaves the phase at a value that no loop can have
+let phase_at_unity = 1e6
 if unity > 0
   meas ac phase_at_unity find loop_phase at=unity
+end
+if unity > 0
+  if phase_at_unity > 1e5
+    echo "phase at the unity-gain frequency not found"
+    let unity = -1
+  end
+end
+if unity > 0
   let pm_dm = 180 + phase_at_unity
   let ugf_dm = unity/1e6
   let beta_dm = {$voltage_plot}.beta

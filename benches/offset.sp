@@ -9,7 +9,8 @@ xdut vdd 0 vip vin vop von vcm iref clk rst_n test_en test_sel1 test_sel0 atp at
 
 vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n 99.8n 200n)
 vrst rst_s 0 pwl(0 0 50n 0 51n {vdd})
-* offset mode from the middle of the seventeenth amplifying phase
+* offset mode from the middle of the seventeenth sampling phase (clk high); the logic takes it
+* at the next falling edge of clk
 vten ten_s 0 pwl(0 0 3250n 0 3251n {vdd})
 vsel1 sel1_s 0 0
 vsel0 sel0_s 0 0

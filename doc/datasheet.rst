@@ -218,9 +218,9 @@ tester. In the table F0 is the first falling edge after test_en rises.
 The reading on atp - atn is 4 vid + vos/beta. In offset mode the input-referred offset is the
 reading divided by the gain, which the tester measures in normal operation with two input
 levels (the offset bench reads 600 ns after F6 into the 5 pF pad and a 1 Mohm, 10 pF tester
-input). In force mode the sense gate (3.5 kohm at ss_cold) against the tester's 1 Mohm reads
-the output about 0.35% low, from a block run of the switch netlists. Lowering test_en opens the bus and returns to normal operation at the second falling
-edge after it, with the clock released while clk is low, so the first phase after the test
+input). In force mode the sense gate (3.46 kohm at ss_cold in the switch bench of the run at
+8f65095) against the tester's 1 Mohm reads the output about 0.35% low. Lowering test_en opens
+the bus and returns to normal operation at the second falling edge after it, with the clock released while clk is low, so the first phase after the test
 is a whole phase 1.
 
 The held output drifts with the leakage of the top-plate switches, which is largest at 125 C.
@@ -264,8 +264,9 @@ corners:
        alike
      - C1/C2 ratio error 0.0025% at worst (ff_cold), limit 0.4%
 
-The extracted array is about 4.5% above the schematic in each capacitor (plate and fringe
-capacitance to substrate), which leaves the ratio unchanged. The plots are from
+The extracted array is about 4.5% above the schematic in each capacitor (Magic extracts about
+22.5 fF between the plates of each unit besides the MIM device), which leaves the ratio
+unchanged. The plots are from
 ``make layout-plots`` (flow/layout_png.py) at commit 3e5c52b.
 
 .. image:: plots/layout_ota.png

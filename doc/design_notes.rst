@@ -90,7 +90,8 @@ Unequal coupling onto cms in the drawn CMFB
 
 The first drawing of the CMFB ran the cms line past the p2 line but not past its complement,
 so each clock edge coupled a net charge onto cms, and held phase 2 of the stage moved 0.4 mV
-further from vcm at ss_cold. The cms route now runs down to the p1 track and midway between
+further from vcm at ss_cold (loop bench at ss_cold, run while the block was drawn, before it
+was committed). The cms route now runs down to the p1 track and midway between
 the p2 and p2b lines, so that each phase and its complement couple equally onto it.
 
 Top-plate coupling in the drawn array
@@ -98,16 +99,19 @@ Top-plate coupling in the drawn array
 
 In the first drawing of the capacitor array the end contact of four C1 units faced the top
 plate route of the other side, which coupled each top plate to the other side's C1 bottom
-plate by 2.5 fF in the extracted array. Those four units are turned, so no end contact faces
-the other side's route, and the coupling is 0.7 fF.
+plate by 2.5 fF in the extracted array (extraction run while the block was drawn, before it was
+committed). Those four units are turned, so no end contact faces the other side's route, and
+the coupling is 0.69 fF in the extraction of ``signoff run signoff/tamset_caps.toml`` at
+commit 927d861.
 
 The extracted array is about 4.5% above the schematic
 -----------------------------------------------------
 
-Magic extracts 22.3 fF of plate-to-substrate and fringe capacitance in parallel with each
-unit, so the extracted C1 and C2 are both about 4.5% above the schematic values. The gain
-depends on their ratio, which moves by 0.002% at every corner in the array's own AC bench
-(``signoff run signoff/tamset_caps.toml``). The larger capacitors slow settling slightly; the
+Magic extracts about 22.5 fF between the two plates of each unit besides the MIM device itself
+(67.6 fF across the three units of a C1), so the extracted C1 and C2 are both about 4.5% above
+the schematic values: 1.567 and 0.5225 pF at tt in the array's own AC bench. The gain depends
+on their ratio, whose error is 0.0020% to 0.0025% over the four corners there
+(``signoff run signoff/tamset_caps.toml`` at commit 927d861). The larger capacitors slow settling slightly; the
 settling row on the extracted core is in the datasheet.
 
 Mismatch of the MIM capacitors in the kit
@@ -117,9 +121,11 @@ The gain-mismatch row needs the MIM capacitors to carry a mismatch term. The kit
 models (models_capacitors.spice under the sky130A ngspice library) scale the capacitance per
 area of sky130_fd_pr__cap_mim_m3_1 by a term in mismatch_factor, MC_MM_SWITCH, AGAUSS and
 sw_mm_cmim over the square root of the area times the multiplier, with sw_mm_cmim 4.7e-3 in
-models_global.spice, so each unit of the array varies by about 0.03% (one sigma). The ratio of
-the array in 30 samples varies by 0.00108% and 0.00085% (one sigma, the two sides), 0.083% at
-worst, so the gain is set by switch charge and finite OTA gain, not by the capacitors.
+models_global.spice, so each unit of the array varies by about 0.03% (one sigma). In 30
+fixed-seed samples at tt the ratio C1/C2 of 3 varies by 0.00108 and 0.00085 (one sigma, the
+two sides), that is 0.036% and 0.028%, and its error is 0.083% at worst
+(``signoff sim signoff/tamset_caps.toml caps_ratio --corner tt --samples 30`` at commit
+927d861), against the 1% that the gain row allows.
 
 Settled check after the tail-current read was removed
 -----------------------------------------------------
@@ -165,17 +171,20 @@ at the other corners. The .noise analysis computed its own operating point, whic
 and source stepping, and ngspice's transient fallback found another operating point with the
 OTA off. The noise bench now sets ``option noopiter`` so that the operating point starts with
 gmin stepping, and the noise measurement fails the run if the log shows that source stepping
-failed or that the transient fallback started. Phase 1 then reads 266.4 uV at ss_hot.
+failed or that the transient fallback started. Phase 1 then reads 266.4 uV at ss_hot
+(``signoff run signoff/tamset.toml`` at commit 8f65095).
 
 Hold drift estimate
 -------------------
 
 The datasheet first gave a hold-to-read time of 45 us at 125 C, estimated from the leakage of
 each gate with both sides equal to within 5 pA. The hold bench holds phase 2 through the pad
-load at ss_hot with the leakage of one side only (about 190 pA a top plate, the top-plate
-common mode falling 10 mV in 40 us), so the whole leakage appears as a differential drift.
-Read 2 us after the sense gates close it drifts 0.382 mV input-referred, against 0.5 mV, so the
-datasheet now gives 2 us at 125 C as the hold-to-read time.
+load at ss_hot and reads the test bus 1 us and 3 us after the sense gates close. With equal
+leakage on both sides the reading moves by 0.06 uV, so the bench also takes the drift that the
+whole leakage would give from one side, from the fall of the top plates' common mode (0.40 mV
+in the 2 us, about 150 pA a plate on C2 + Cin): 0.306 mV input-referred, against 0.5 mV
+(``signoff run signoff/tamset.toml`` at commit 8f65095). The datasheet now gives 2 us at
+125 C as the hold-to-read time.
 
 Layout plots cut at the cell box
 --------------------------------

@@ -123,6 +123,21 @@ proc inner_right {name} {
     return [expr {[get $name ring_right] - 0.3}]
 }
 
+# a cascode row: output strips on the even strip places and the other terminal on the odd
+# ones, every gate on a bar along the top pads; returns the heights of the two buses
+proc cascode_row {name out_offset other_offset fingers} {
+    set y0 [get $name diffusion]
+    set out [expr {$y0 + $out_offset}]
+    set other [expr {$y0 + $other_offset}]
+    hbus [inner_left $name] [inner_right $name] $out
+    hbus [inner_left $name] [inner_right $name] $other
+    strips $name $out [range_list 0 $fingers 2]
+    strips $name $other [range_list 1 $fingers 2]
+    gate_bar $name top_pad
+    gates $name top_pad [range_list 0 [expr {$fingers - 1}] 1]
+    return [list $out $other]
+}
+
 # rows, bottom to top
 place sinks nfet_01v8 11 0 5 1.4 20
 place ncasp nfet_01v8 14 9 5 0.5 7
@@ -156,15 +171,7 @@ gates sinks bottom_pad {3 7 11 12 15 2 6 9 14 17}
 
 # nmos cascodes xm8 xm9
 foreach name {ncasp ncasn} {
-    set y0 [get $name diffusion]
-    set out_y($name) [expr {$y0 + 1.0}]
-    set sink_y($name) [expr {$y0 + 4.0}]
-    hbus [inner_left $name] [inner_right $name] $out_y($name)
-    hbus [inner_left $name] [inner_right $name] $sink_y($name)
-    strips $name $out_y($name) {0 2 4 6}
-    strips $name $sink_y($name) {1 3 5 7}
-    gate_bar $name top_pad
-    gates $name top_pad [range_list 0 6 1]
+    lassign [cascode_row $name 1.0 4.0 7] out_y($name) sink_y($name)
 }
 hbus [inner_left ncasp] [inner_right ncasn] [get ncasp top_pad] 0.3
 
@@ -227,15 +234,7 @@ trunk $tail_x $tail_low_y $tail_y
 
 # pmos cascodes xm6 xm7
 foreach name {pcasp pcasn} {
-    set y0 [get $name diffusion]
-    set out_y($name) [expr {$y0 + 2.0}]
-    set fold_y($name) [expr {$y0 + 6.0}]
-    hbus [inner_left $name] [inner_right $name] $out_y($name)
-    hbus [inner_left $name] [inner_right $name] $fold_y($name)
-    strips $name $out_y($name) [range_list 0 20 2]
-    strips $name $fold_y($name) [range_list 1 19 2]
-    gate_bar $name top_pad
-    gates $name top_pad [range_list 0 19 1]
+    lassign [cascode_row $name 2.0 6.0 20] out_y($name) fold_y($name)
 }
 hbus [inner_left pcasp] [inner_right pcasn] [get pcasp top_pad] 0.3
 

@@ -11,7 +11,7 @@ xclk_delay_n clk_delay clk_delay_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 
 xclk_delay_p clk_delay clk_delay_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * input buffer
-* minimum, drives the clk_bar and clk_buf gates
+* minimum, drives the clk_buf inverter and one nand input
 xclk_bar_n clk_bar clk_delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * twice the nmos for equal edges
 xclk_bar_p clk_bar clk_delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

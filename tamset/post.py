@@ -256,6 +256,8 @@ def hold():
     if sense.size != 1:
         raise MeasurementError(f"sense closed {sense.size} times, expected once")
     reads = [sense[0] + HOLD_FIRST_READ, sense[0] + HOLD_FIRST_READ + HOLD_TO_READ]
+    if reads[-1] > table["time"][-1]:
+        raise MeasurementError("the record ends before the last reading")
     first, last = measure.value_at(table["time"], table["vbus"], reads)
     top_first, top_last = measure.value_at(table["time"], table["vtop"], reads)
     measured = abs(last - first) / GAIN
