@@ -90,12 +90,12 @@ foreach side {1 -1} {
 
         # devices
         if {$column == 0} {
-            device $nname $nfet $x $row_n $flip w 0.5 l 0.5 nf 1 topc 0 {*}$ring
-            device $pname $pfet $x $row_p $flip w 1 l 0.35 nf 1 botc 0 {*}$ring
-            set n_gate_top -0.255
-            set p_gate_bottom [expr {$row_p + 0.525}]
-            set line_bottom 0.2
-            set line_top [expr {$row_p - 0.4}]
+            device $nname $nfet $x $row_n $flip w 0.6 l 0.5 nf 1 topc 0 {*}$ring
+            device $pname $pfet $x $row_p $flip w 2 l 0.35 nf 1 botc 0 {*}$ring
+            set n_gate_top -0.305
+            set p_gate_bottom [expr {$row_p + 1.025}]
+            set line_bottom 0.25
+            set line_top [expr {$row_p - 0.9}]
         } else {
             device $nname $nfet $x $row_n $flip w 1 l 0.5 nf 1 topc 0 {*}$ring
             device $pname $pfet $x $row_p $flip w 2 l 0.35 nf 1 botc 0 {*}$ring

@@ -45,15 +45,16 @@ xm15 cmsn p2 cmc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 xm16 cmsn p2b cmc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * charge dummies on cmc, source and drain shorted, gates on the opposite phase
-* cmc sits near 0.7 v, where the nmos of each cmc gate carries most of the channel charge, and
-* without the dummies phase 1 starts with the output common mode 9 to 15 mv high
-* half of xm11, takes back its channel charge as p2 falls
-xm17 cmc p2b cmc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* half of xm12, takes back its channel charge as p2b rises
-xm18 cmc p2 cmc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* half of xm15, takes back its channel charge as p2 falls
-xm19 cmc p2b cmc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* half of xm16, takes back its channel charge as p2b rises
-xm20 cmc p2 cmc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cmc sits near 0.7 v, where the nmos of each cmc gate carries most of the channel charge when
+* cold and the pmos gains on it when hot. the sizes set held phase 1 within 5 mv of vcm from
+* -40 to 125 c: half-size dummies left fast_hot at -9.4 mv and ff_cold at +5.2 mv
+* 0.6 of xm11, takes back its channel charge as p2 falls
+xm17 cmc p2b cmc vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* equal to xm12, takes back its channel charge as p2b rises
+xm18 cmc p2 cmc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* as xm17
+xm19 cmc p2b cmc vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* as xm18
+xm20 cmc p2 cmc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends
