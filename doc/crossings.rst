@@ -5,7 +5,8 @@ The specification's ranges are checked at their four lock corners in CI. Its cro
 process, supply, temperature and the passives pull apart, are run once outside CI by
 ``make crossings``, which runs ``signoff run signoff/crossings/tamset_crossings.toml`` with
 every block schematic and its estimated wire loads. The record below is from that run at
-commit ef23418 (``make crossings JOBS=8``), which ended SIGNOFF FAIL on one row. Every figure is from the
+commit a5fb337 (``make crossings JOBS=4``, with a working copy of the test-mode sequencer that
+these benches, in normal operation, do not enter), which ended SIGNOFF PASS with every row met. Every figure is from the
 schematic. Results, failures too, are copied from the run folders under
 build/signoff/tamset_crossings/spec/.
 
@@ -94,8 +95,8 @@ Results
      - 1.274
    * - clock_nonoverlap_max (clock), ns
      - at most 3
-     - 2.306
-     - 2.131
+     - 2.307
+     - 2.133
      - 2.740
      - 1.338
    * - clock_p1e_lead (clock), ns
@@ -106,10 +107,10 @@ Results
      - 0.787
    * - function (stage), sample error, % of 1.4 V
      - at most 1
-     - 0.0674
-     - 0.1264
-     - 0.1205
-     - 0.0968
+     - 0.0675
+     - 0.1260
+     - 0.1204
+     - 0.0971
    * - function_input_common_mode (stage), %
      - at most 1
      - 0.0687 (+50 mV), 0.0665 (-50 mV)
@@ -118,10 +119,10 @@ Results
      -
    * - stage_output_valid (stage), ns
      - at least 0.3
-     - 0.955
-     - 0.734
-     - 1.104
-     - 0.491
+     - 0.956
+     - 0.735
+     - 1.105
+     - 0.486
    * - noise (noise), uV rms
      - at most 600
      -
@@ -130,10 +131,10 @@ Results
      -
    * - noise_op_common_mode (noise), mV, worse phase
      - at most 5
-     - 4.81
-     - **9.20 (missed)**
-     - **5.37 (missed)**
-     - 2.88
+     - 4.77
+     - 2.90
+     - 4.47
+     - 2.58
 
 The noise bench printed a total of 345.7 uV at slow_cold, 490.1 uV at fast_hot and 324.9 uV
 at fast_high_passives, where no row gates it.
@@ -141,15 +142,14 @@ at fast_high_passives, where no row gates it.
 Failures
 --------
 
-noise_op_common_mode is missed at the two 125 C crossings: in held phase 1 the output common
-mode sits 9.20 mV from vcm at fast_hot (ff, 1.7 V, 125 C) and 5.37 mV at slow_low_passives,
-against 5 mV (phase 2: 2.83 and 4.69 mV). Phase 1 is where the charge that the CMFB's gates
-inject into cmc set the offset of design review V1, which the half-size charge dummies cancel
-at the lock corners (4.21 mV at worst, ff_cold, extracted core); that the same charge sets it
-at these crossings is likely but not shown. The held figures also carry about 1.5 mV of integration spread (design notes, "Held
-transients stopped at 125 C with the schematic core"), less than the miss at fast_hot. It is
-not mended and is listed in signoff/pending as crossings_held_common_mode. The stage bench,
-which does not hold a phase, meets its sample-error row at both crossings.
+The run at commit ef23418 missed noise_op_common_mode at the two 125 C crossings: held phase 1
+put the output common mode 9.20 mV from vcm at fast_hot and 5.37 mV at slow_low_passives,
+against 5 mV. The charge that the CMFB's cmc gates inject as phase 2 ends set it, and the
+half-size charge dummies on cmc that cancelled it at the cold corners left too little pfet
+charge when hot. The dummies are now 0.6 of the nfet gate and equal to the pfet gate (design
+notes, "Held phase 1 off at the 125 C crossings"), and held phase 1 sits within 2.81 mV of
+vcm at every crossing. The worse phase is now phase 2 at slow_cold (4.77 mV), which the dummies
+did not change.
 
 The first run of this record, at commit 03a839e, gave no noise figure at the two 125 C
 crossings: the held transient stopped in its first time step (at xota.foldn at fast_hot, at
