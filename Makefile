@@ -61,6 +61,18 @@ sfdr61: deps logic layout
 		signoff sim signoff/tamset.toml sfdr --corner $$corner --at tone_bin=61 --out build/signoff/sfdr61_$$corner || exit 1; \
 	done > build/sfdr61.log 2>&1; status=$$?; cat build/sfdr61.log; exit $$status
 
+# model records, outside CI: the model and settle benches at each corner, then the records from
+# those runs; a failed run is listed by the records, which then end with an error
+MODEL_RUNS := build/model_records
+.PHONY: model-records
+model-records: deps logic layout
+	rm -rf $(MODEL_RUNS) && mkdir -p $(MODEL_RUNS)
+	for corner in tt ss_hot ss_cold ff_cold; do \
+		signoff sim signoff/tamset.toml model --corner $$corner --out $(MODEL_RUNS)/model_$$corner > $(MODEL_RUNS)/model_$$corner.log 2>&1; \
+		signoff sim signoff/tamset.toml settle --corner $$corner --out $(MODEL_RUNS)/settle_$$corner > $(MODEL_RUNS)/settle_$$corner.log 2>&1; \
+	done; true
+	python3 -m tamset.model_records $(MODEL_RUNS) > $(MODEL_RUNS)/records.txt; status=$$?; cat $(MODEL_RUNS)/records.txt; exit $$status
+
 pytest: deps
 	python3 -m pytest -q tests
 
