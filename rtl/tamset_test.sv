@@ -54,12 +54,14 @@ module tamset_test (
         force_q <= test_sel[0];
       end
     end else if (!hold) begin
-      if (count == 2'(SettlePeriods - 1)) begin
-        hold    <= 1'b1;
-        force_q <= 1'b0;
-      end else begin
-        count <= count + 2'd1;
-      end
+      if (count == 2'(SettlePeriods - 1)) hold <= 1'b1;
+      else count <= count + 2'd1;
+    end else if (force_q) begin
+      // the force selection opens one period after the hold: opened at the hold edge, its
+      // channel charge reached the sampling capacitors before p1e fell and was sampled.
+      // vcm takes the input in its place, so the input is never left floating
+      short_q <= 1'b1;
+      force_q <= 1'b0;
     end else begin
       sense_q <= 1'b1;
     end
