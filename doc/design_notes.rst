@@ -74,6 +74,53 @@ back the charge of each gate. With the drawn OTA and CMFB in the stage (``signof
 signoff/tamset.toml loop --corner CORNER`` at commit ef23418) the worse held phase sits
 2.68 mV (tt), 1.66 (ss_hot), 2.00 (ss_cold) and 4.21 mV (ff_cold) from vcm, against 5 mV.
 
+Held phase 1 off at the 125 C crossings
+---------------------------------------
+
+With half-size dummies on cmc, held phase 1 put the output common mode 9.44 mV below vcm at
+fast_hot and 5.75 mV below at slow_low_passives in the crossings record, while the cold
+corners sat above vcm (5.21 mV at ff_cold on the schematic). As cmc sits near the pfet's
+threshold, the pfet of each cmc gate carries little charge when cold and much more when hot,
+so no single dummy fraction fits both ends with half-size pfet dummies. Runs of the noise bench
+on a scratch copy of the schematic (dummy widths in um, phase-1 common mode from vcm in mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - nfet dummy
+     - pfet dummy
+     - fast_hot
+     - ff_cold
+   * - 0.5
+     - 1 (as drawn before)
+     - -9.44
+     - +5.21
+   * - 0.5
+     - 0.5
+     - -14.33
+     - +4.65
+   * - 0.5
+     - 1.5
+     - -3.59
+     - +5.30
+   * - 0.65
+     - 1.5
+     - -8.79
+     - +0.15
+   * - 0.6
+     - 2
+     - -1.06
+     - +4.28
+
+The pfet dummy moves the hot corner by about 11 mV a micron and the cold one by less than
+1 mV, while the nfet dummy moves both by about 34 mV a micron, which gives the last pair. It
+now holds every held phase within 5 mV of vcm at the eight corners and crossings on the
+schematic (worst -4.78 mV, phase 2 at ss_cold, where the dummies changed nothing), and with
+the drawn core the worse held phase of the noise bench sits 3.55 mV (tt), 1.65 (ss_hot), 1.98 (ss_cold) and 2.74 mV
+(ff_cold) from vcm (``signoff sim signoff/tamset.toml noise --corner CORNER`` on a scratch copy
+equal to commit a5fb337 in its netlists and layout). The CMFB layout passed DRC and LVS with
+the new dummies.
+
 CPU time of the whole-stage transient
 -------------------------------------
 
@@ -255,3 +302,80 @@ The SFDR plot printed 82.6 dB at ss_hot where the bench read 81.8 dB from the sa
 plot took the supply from the peak of p2, the bench from the corner, so the clk threshold,
 and with it the reading instant, differed by a few picoseconds near the next stage's kick.
 The plot now takes the supply from the deck of the run.
+
+Input left open in the force-mode hold
+--------------------------------------
+
+The logic testbench counts 1148 failures on rtl/tamset_test.sv as at commit 8071f9e
+(``python3 flow/logic_bench.py`` on a scratch copy), every one of them the same: in force mode, from
+the hold edge (F5) until the logic left the test, none of sel_norm, sel_short and sel_force was
+closed. The sequencer opened the force selection at the hold but closed nothing in its place,
+so sip and sin floated through the hold. The first mend closed sel_short at the hold edge as it
+opened sel_force, which the testbench passed.
+
+The force bench then showed that the hold edge is the wrong place for either. The logic acts
+on the falling edge of clk, and the force gates opened 0.5 ns after it, 1 ns before p1e fell
+and ended the last sampling phase. Their channel charge reached the bottom plates while the top
+plates were still held, and sip - sin moved from 150.0 mV to about 154 mV just before p1e fell
+(at tt, on a scratch copy of the force bench with sip, sin, p1e and sel_force saved). The held
+output read a gain of 4.06 from the forced level, against 3.99 in normal operation, and closing
+sel_short at the same edge would have pulled the sample towards vcm as well. The force selection
+now opens, and sel_short closes, at F6, one period after the hold, when p1 has long been open,
+and the sense gates close at F7, one period later again. Offset mode is unchanged (sense at F6).
+With this sequence the held output reads a gain of 3.991 at tt before the sense gates close
+(``signoff sim signoff/tamset.toml force --corner tt`` on a scratch copy of the working tree),
+and the testbench checks the new edges: it counts no failure, and 2046 on the sequence as at
+commit 8071f9e.
+
+The resynthesised logic has 361 transistors against 346. It is the first block of the stage,
+so every fixed-seed mismatch sample of the stage now draws its devices afresh, and the offset
+row at tt reads 5.14 mV (3 sigma of 30 samples, ``signoff sim signoff/tamset.toml offset
+--corner tt`` on the same tree) where the last full run read 4.41 mV. Offset mode itself is
+unchanged. The first three samples read -0.660, 1.118 and -0.654 mV with the old logic netlist,
+the same to 6 uV with its cells in reverse order, and -0.714, 1.174 and -1.500 mV with the new
+one (scratch copies of the same tree).
+
+With the cmc dummies of commit a5fb337 as well, sample 16 of the new draw fails the offset
+bench's settled check: its supply current at the start of the record is 0.113% from its value
+one record later, against 0.1%, so the offset and gain_mismatch rows give no value
+(``signoff run signoff/tamset.toml --only spec,faults``, working tree over commit ddc82cf).
+The same sample with the old logic netlist reads 0.018% (scratch copy). This is not mended
+here.
+
+Slewing law of the behavioural model
+------------------------------------
+
+The model first slewed at the full slewing current down to the edge of the linear range and
+then settled exponentially. At ss_hot the stage starts the amplifying phase right at that edge,
+where the OTA delivers 0.79 of its slewing current, and that law read 0.0605% of full scale
+from the transistors at 45 ns, and 0.0626% with half the slewing current, so no bound of the
+45 ns agreement row could hold with it and still fail a halved slewing current. The model now
+takes the OTA current as I_slew tanh(gm1 v/I_slew), whose settling has a closed form, and agrees
+within 0.011% at every corner (``make model-records`` on the working tree at commit ddc82cf,
+doc/model.rst).
+
+Slow DC sweep in the model's OTA deck
+-------------------------------------
+
+Under the start-up settings that signoff gives ngspice, every operating point of the OTA deck
+with its bench servos costs about 0.4 s, and a DC sweep of the output current over 241 input
+levels took 125 CPU-seconds at ff_cold, against 1.4 s for the same deck run without those
+settings (copies of the deck at ff_cold). The sweep now covers the edge of the linear range
+only, eight levels from 0.06 to 0.2 V, and the model bench takes 39 to 73 CPU-seconds a corner.
+
+Standard cells of the logic in a command bench
+----------------------------------------------
+
+The first settling run of the model bench stopped at an unknown subcircuit
+(sky130_fd_sc_hd__a21bo_1) after the test-mode logic had been synthesised anew. A command bench
+receives only the cells that it lists, and the synthesis chooses the logic's cells. The model
+bench now adds the kit's own netlist of every standard cell that the logic netlist and the
+bench loads use and the listed cells lack.
+
+Extracted core in a deck run by hand
+------------------------------------
+
+A copy of the settling deck run by plain ngspice stopped at ff_cold in the BSIM parameter
+check (u0 not positive in a clock-generator device), where signoff's own runs pass, because
+signoff starts ngspice with its start-up file, which turns that check off. Decks copied out of a
+signoff run must be run with SPICE_USERINIT_DIR set to that run's spice folder.

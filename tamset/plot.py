@@ -87,7 +87,49 @@ def sfdr(table_path, output, label):
     figure.savefig(output, dpi=90)
 
 
-PLOTS = {"stage": stage, "settle": settle, "sfdr": sfdr}
+
+def model_linearity(runs, output, label):
+    """Model error at 90 ns across the input range at each corner, from the model bench runs
+    that `make model-records` leaves in runs."""
+    from tamset import model_records
+
+    figure, axis = plt.subplots(figsize=(7, 3.5))
+    for corner in model_records.CORNERS:
+        record, parameters = model_records.corner_run(Path(runs), corner)
+        inputs, error, _, _ = model_records.linearity(record, parameters)
+        axis.plot(4 * inputs, error, "o-", ms=3, lw=0.8, label=corner)
+    axis.set_xlabel("ideal output, 4.00 x input, V")
+    axis.set_ylabel("error at 90 ns, % of 1.4 V")
+    axis.set_title(label, fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def model_noise(runs, output, label):
+    """Model noise against temperature with the slow (ss_hot) and fast (ff_cold) capacitors."""
+    from tamset import model_records
+
+    temperatures = np.linspace(-40, 125, 34)
+    figure, axis = plt.subplots(figsize=(7, 3.5))
+    for corner, name in (("ss_hot", "slow capacitors, ss_hot parameters"), ("ff_cold", "fast capacitors, ff_cold parameters")):
+        _, parameters = model_records.corner_run(Path(runs), corner)
+        noise = [1e6 * np.sqrt(parameters.replaced(temp_c=value).noise()) for value in temperatures]
+        axis.plot(temperatures, noise, lw=1.0, label=name)
+    axis.axhline(600, color="k", lw=0.6, ls="--")
+    axis.set_ylim(0, 650)
+    axis.set_xlabel("temperature, C")
+    axis.set_ylabel("output noise, uV rms")
+    axis.set_title(label, fontsize=9)
+    axis.legend(fontsize=8, loc="lower right")
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+PLOTS = {"stage": stage, "settle": settle, "sfdr": sfdr, "model-linearity": model_linearity,
+         "model-noise": model_noise}
 
 
 def main(argv):
@@ -97,7 +139,7 @@ def main(argv):
     label = argv[4] if len(argv) == 5 else Path(argv[2]).name
     try:
         PLOTS[argv[1]](argv[2], argv[3], label)
-    except measure.MeasurementError as error:
+    except (measure.MeasurementError, ValueError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

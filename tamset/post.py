@@ -236,6 +236,43 @@ def offset():
     emit("vos_mv", measure.input_referred_offset(reading, measured_gain) * 1e3)
 
 
+FORCE_LEVEL = 0.15
+# 10 ns before clk falls, ahead of the next stage's kick on the held output
+FORCE_READ = 590e-9
+FORCE_HELD = 10e-9
+
+
+def force():
+    """Gain of the sample held from the forced levels, and the gain that the tester reads.
+
+    The held output is read just before the sense gates close, so that its gain is the
+    stage's own. The bus reading then also carries the sense gates and the tester's 1 Mohm.
+    """
+    folder = run_folder()
+    table = measure.read_table(folder / "force.dat", ["time", "vod", "vbus", "sense", "p2", "relay"])
+    vdd = supply()
+    sense = measure.crossings(table["time"], table["sense"], vdd / 2, rising=True)
+    if sense.size != 2:
+        raise MeasurementError(f"sense closed {sense.size} times, expected twice")
+    released = measure.crossings(table["time"], table["relay"], 0.5, rising=False)
+    if released.size != 2 or np.any(released > sense):
+        raise MeasurementError("the tester still forces the bus when sense closes")
+    reads = sense + FORCE_READ
+    if reads[-1] > table["time"][-1]:
+        raise MeasurementError("the record ends before the last reading")
+    held = measure.value_at(table["time"], table["p2"], np.concatenate([sense - FORCE_HELD, reads]))
+    if np.any(held < 0.9 * vdd):
+        raise MeasurementError("phase 2 is not held at a reading")
+    output = measure.value_at(table["time"], table["vod"], sense - FORCE_HELD)
+    bus = measure.value_at(table["time"], table["vbus"], reads)
+    held_gain = (output[0] - output[1]) / (2 * FORCE_LEVEL)
+    bus_gain = (bus[0] - bus[1]) / (2 * FORCE_LEVEL)
+    emit("reading_plus_mv", bus[0] * 1e3)
+    emit("reading_minus_mv", bus[1] * 1e3)
+    emit("held_gain", held_gain)
+    emit("gain", bus_gain)
+    emit("bus_loss_pct", 100 * (1 - bus_gain / held_gain))
+
 HOLD_FIRST_READ = 1e-6
 C2 = 0.5e-12
 C_IN = 0.27e-12
@@ -343,7 +380,7 @@ def held():
         print(f"  {name}: {100 * value ** 2 / total:.1f} %")
 
 
-BENCHES = {"held": held, "stage": stage, "settle": settle, "gain": gain, "sfdr": sfdr, "offset": offset,
+BENCHES = {"held": held, "stage": stage, "settle": settle, "gain": gain, "sfdr": sfdr, "offset": offset, "force": force,
            "startup": startup, "noise": noise, "hold": hold}
 
 

@@ -1,0 +1,47 @@
+tamset force mode, tester-forced levels of both signs read back on the test bus
+.include $ROOT/netlist/tamset.spice
+.include $ROOT/build/tamset_logic.spice
+.include $ROOT/benches/supplies.inc
+.include $ROOT/benches/loads.inc
+.param cmc_start=0.713
+.param vforce=0.15
+
+xdut vdd 0 vip vin vop von vcm iref clk rst_n test_en test_sel1 test_sel0 atp atn tamset
+
+vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n 99.8n 200n)
+vrst rst_s 0 pwl(0 0 50n 0 51n {vdd})
+vsel1 sel1_s 0 0
+vsel0 sel0_s 0 {vdd}
+vinp vip_s vcm 0
+vinn vin_s vcm 0
+
+* force mode entered twice, each time in the middle of a sampling phase (clk high), and left
+* once between the two through the second falling edge after test_en falls
+vten ten_s 0 pwl(0 0 3250n 0 3251n {vdd} 5450n {vdd} 5451n 0 5850n 0 5851n {vdd})
+
+* tester driver: +vforce, then -vforce, each released between the force-opening and sense edges
+vforcep force_p 0 pwl(0 {0.9 + vforce/2} 5200n {0.9 + vforce/2} 5201n {0.9 - vforce/2})
+vforcen force_n 0 pwl(0 {0.9 - vforce/2} 5200n {0.9 - vforce/2} 5201n {0.9 + vforce/2})
+vrelay relay 0 pwl(0 1 4600n 1 4601n 0 5750n 0 5751n 1 7200n 1 7201n 0)
+srelayp force_p atp relay 0 tester_relay
+srelayn force_n atn relay 0 tester_relay
+.model tester_relay sw vt=0.5 vh=0.1 ron=50 roff=1e12
+
+.ic v(xdut.cmc)={cmc_start} v(xdut.tp)=0.9 v(xdut.tn)=0.9 v(xdut.b1p)=0.9 v(xdut.b1n)=0.9
+
+.control
+set num_threads=1
+* ngspice's own sparse solver: KLU stalls in the first nanoseconds of the extracted core at tt
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+save v(vop) v(von) v(atp) v(atn) v(xdut.sense) v(xdut.p2) v(relay)
+tran 0.1n 8u 0 1n
+let vod = v(vop) - v(von)
+let vbus = v(atp) - v(atn)
+let sense = v(xdut.sense)
+let p2 = v(xdut.p2)
+let relay = v(relay)
+wrdata force.dat vod vbus sense p2 relay
+.endc
+.end

@@ -1,0 +1,57 @@
+import numpy as np
+import pytest
+
+from tamset import post
+from tamset.measure import MeasurementError
+
+COLUMNS = ["time", "vod", "vbus", "sense", "p2", "relay"]
+
+
+def force_table(folder, held=(0.6, -0.6), bus=(0.594, -0.594), release=(4.6e-6, 7.2e-6)):
+    """Two force-mode holds, sense closing at 4.7 and 7.3 us, with known levels."""
+    time = np.arange(0, 8e-6, 1e-9)
+    sense_edges = (4.7e-6, 7.3e-6)
+    vod = np.where(time < 6e-6, held[0], held[1])
+    sense = np.where(((time >= sense_edges[0]) & (time < 5.7e-6)) | (time >= sense_edges[1]), 1.8, 0.0)
+    vbus = np.where(time < 6e-6, bus[0], bus[1])
+    relay = np.where((time < release[0]) | ((time >= 5.75e-6) & (time < release[1])), 1.0, 0.0)
+    p2 = np.full_like(time, 1.8)
+    table = np.column_stack([time, vod, vbus, sense, p2, relay])
+    np.savetxt(folder / "force.dat", table, header=" ".join(COLUMNS), comments="")
+
+
+def run_force(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    post.force()
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def test_force_gains_and_bus_loss(tmp_path, monkeypatch, capsys):
+    force_table(tmp_path)
+    figures = run_force(tmp_path, monkeypatch, capsys)
+    assert figures["held_gain"] == pytest.approx(4.0, rel=1e-6)
+    assert figures["gain"] == pytest.approx(3.96, rel=1e-6)
+    assert figures["bus_loss_pct"] == pytest.approx(1.0, rel=1e-4)
+    assert figures["reading_minus_mv"] == pytest.approx(-594.0, rel=1e-6)
+
+
+def test_force_gain_sign_follows_the_levels(tmp_path, monkeypatch, capsys):
+    force_table(tmp_path, held=(-0.3, 0.3), bus=(-0.297, 0.297))
+    figures = run_force(tmp_path, monkeypatch, capsys)
+    assert figures["held_gain"] == pytest.approx(-2.0, rel=1e-6)
+
+
+def test_force_fails_while_the_tester_still_drives(tmp_path, monkeypatch, capsys):
+    force_table(tmp_path, release=(4.8e-6, 7.2e-6))
+    with pytest.raises(MeasurementError):
+        run_force(tmp_path, monkeypatch, capsys)
+
+
+def test_force_fails_without_its_table(tmp_path, monkeypatch, capsys):
+    with pytest.raises(MeasurementError):
+        run_force(tmp_path, monkeypatch, capsys)
