@@ -21,13 +21,14 @@ alter vhold_tn dc = 0.9
 alter vhold_b1p dc = 0.9
 alter vhold_b1n dc = 0.9
 * The holds are 10 kH through the transient and 1 MH again for the analyses: with 1 MH ngspice
-* failed the first time step at 125 C with the schematic core. The trapezoidal rule stays: Gear
-* and damped trapezoidal integration each stopped one of the held decks at a clock edge. Its
-* ringing leaves about 1.5 mV of spread in the output common mode at the end of the transient.
+* failed the first time step at 125 C with the schematic core. The trapezoidal rule stays, since
+* Gear and damped trapezoidal integration each stopped one of the held decks at a clock edge,
+* and a 0.5 ns step limit keeps its ringing out of the output common mode: with 2 ns the held
+* phase 1 at ff_cold read 4.99 mV in the noise deck and 1.82 mV in the loop deck.
 foreach hold lhold_cmc lhold_tp lhold_tn lhold_b1p lhold_b1n
   alter $hold = 10k
 end
-tran 0.2n $stop 0 2n
+tran 0.1n $stop 0 0.5n
 foreach hold lhold_cmc lhold_tp lhold_tn lhold_b1p lhold_b1n
   alter $hold = 1meg
 end
