@@ -73,6 +73,14 @@ model-records: deps logic layout
 	done; true
 	python3 -m tamset.model_records $(MODEL_RUNS) > $(MODEL_RUNS)/records.txt; status=$$?; cat $(MODEL_RUNS)/records.txt; exit $$status
 
+# the model's datasheet curves from the runs that `make model-records` left
+MODEL_COMMIT ?= $(RUN_COMMIT)
+.PHONY: model-plots
+model-plots: deps
+	mkdir -p doc/plots
+	python3 -m tamset.plot model-linearity $(MODEL_RUNS) doc/plots/model_linearity.png "model, make model-records at $(MODEL_COMMIT)"
+	python3 -m tamset.plot model-noise $(MODEL_RUNS) doc/plots/model_noise.png "model, make model-records at $(MODEL_COMMIT)"
+
 pytest: deps
 	python3 -m pytest -q tests
 

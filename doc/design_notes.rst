@@ -379,3 +379,18 @@ A copy of the settling deck run by plain ngspice stopped at ff_cold in the BSIM 
 check (u0 not positive in a clock-generator device), where signoff's own runs pass, because
 signoff starts ngspice with its start-up file, which turns that check off. Decks copied out of a
 signoff run must be run with SPICE_USERINIT_DIR set to that run's spice folder.
+
+Held common mode off at ff_cold with the new logic netlist
+----------------------------------------------------------
+
+With the final test-mode logic the first full run (``signoff run signoff/tamset.toml`` at commit
+f9cd1c3) missed noise_op_common_mode at ff_cold: held phase 1 read 5.18 mV from vcm in the noise
+bench, where the loop bench, which holds the same phase the same way, read 1.89 mV. Reading the
+output common mode every 10 to 20 ns through the held phase 1 of a scratch copy showed it
+jumping between 4.3 and 5.5 mV with a 2 ns step limit, while held phase 2 stayed flat. This was
+the ringing of the trapezoidal rule, not the circuit. With a 0.5 ns step limit the two benches
+agree in phase 1 (1.21 and 1.17 mV), and the held transients now use it. With it the worse held
+phase sits 3.86 mV (tt), 2.29 (ss_hot), 1.98 (ss_cold) and 4.66 mV (ff_cold, phase 2) from vcm
+(``signoff sim signoff/tamset.toml noise|loop --corner CORNER`` at commit 9e02877). Phase 2 at
+ff_cold still differs between the two benches (4.66 and 3.65 mV), and its margin against the
+5 mV is the smallest of the held rows.

@@ -9,7 +9,9 @@ gives the failing case, its severity, the fix and the test or run that covers it
 Results are from ``signoff run signoff/tamset.toml`` at commit 8f65095, in which the OTA,
 the CMFB and the capacitor array are simulated from their layouts, extracted by Magic with
 capacitance only, and every other block from its schematic with its estimated wire loads
-("extracted core"). Rows that name another run are from that run. Figures marked "schematic"
+("extracted core"). Rows that name another run are from that run. Rows W2, W3 and W5 are
+from ``signoff run signoff/tamset.toml`` at commit f9cd1c3, and row V1 from the held benches
+at commit 9e02877, after the CMFB's dummies and the held decks' step limit changed. Figures marked "schematic"
 are from signoff/tamset_devices.toml, which keeps every block schematic: its ota and
 ota_offset benches at commit 03a839e, its held deck at commit ef23418.
 
@@ -48,7 +50,7 @@ ota_offset benches at commit 03a839e, its held deck at commit ef23418.
      - Hold flag in sky130_fd_sc_hd__dfrtn on the falling edge of clk, ANDed with clk.
      - clock bench, .op in reset with clk high and with clk low at every corner, rows
        clock_reset_*: p1 and p1e at the supply and p2 at 0 V with clk high, the reverse with
-       clk low, at all four corners. The Icarus reset test is not built yet (listed).
+       clk low, at all four corners. The Icarus reset test passes with no unknown output (W5).
    * - R3
      - Transients start inside start-up, so one railed sample spoils SFDR.
      - serious
@@ -139,14 +141,14 @@ ota_offset benches at commit 03a839e, its held deck at commit ef23418.
        against the 5 mV of loop_op_common_mode and noise_op_common_mode, because the CMFB's
        phase-2 gates at cmc inject unequal channel charge while Cc alone holds cmc.
      - serious
-     - Half-size charge dummies on cmc, source and drain shorted, gated by the opposite
-       phase, take back the charge of each cmc gate (cmc sits near 0.7 V, where the nfet of
-       each gate carries most of it).
+     - Charge dummies on cmc, source and drain shorted, gated by the opposite phase, take
+       back the charge of each cmc gate. Half-size dummies left the hot crossings 9.4 mV
+       below vcm, so the nfet dummy is now 0.6 of its gate and the pfet dummy equal to its
+       gate (design notes, "Held phase 1 off at the 125 C crossings").
      - loop and noise benches at every corner, extracted core: the output common mode within
-       2.68 (tt), 1.66 (ss_hot), 2.00 (ss_cold) and 4.21 mV (ff_cold) of vcm in the worse
-       held phase of the loop bench and at most 4.20 mV (ff_cold) in the noise bench; both
-       rows met. The figures carry about 1.5 mV of integration spread (design notes, "Held
-       transients stopped at 125 C with the schematic core").
+       3.86 (tt), 2.29 (ss_hot), 1.98 (ss_cold) and 4.66 mV (ff_cold) of vcm in the worse held
+       phase of the two benches; both rows met. The crossings record meets
+       the noise bench's row at every crossing (4.77 mV at worst, slow_cold).
    * - V2
      - The OTA's PMOS sources had gm of 1.59 gm1 at ss_hot and the thermal noise factor was
        3.3; phase-2 noise 359 uV at ss_hot.
@@ -215,13 +217,19 @@ ota_offset benches at commit 03a839e, its held deck at commit ef23418.
      - A circuit fault planted in a drawn block changes nothing that the stage simulates.
      - serious
      - The fault that moves the model goes into a block that stays schematic.
-     - Not built yet: it comes with the model (listed as fault_model).
+     - tests/faults/bias_tail_half_current.patch halves the source that feeds the tail and
+       sink gate level in the bias block. signoff/tamset_devices.toml catches it by ota_gm1
+       (0.816 mS at ss_hot, limit 0.96 mS). It moves the model's gm1 from 1.554 to 0.948 mS
+       and I_slew from 98.2 to 51.6 uA at tt (doc/model.rst names the run).
    * - W3
      - At 90 ns the transistors have settled, so model agreement there compares static gain
        error only.
      - serious
      - A project row comparing model and transistors at 45 ns at every corner.
-     - Not built yet: it comes with the model (listed as model and model_agreement).
+     - model bench at every corner: model_agreement 0.0111% at worst (ss_hot, limit 0.05%),
+       model_agreement_45ns 0.0162% at worst (tt, limit 0.04%). With half the slewing current
+       the model differs by 0.059% or more at tt, ss_hot and ss_cold, and with half the gm1
+       by 0.81% or more at every corner, so either fails the 45 ns row.
    * - W4
      - The loop bench holds the logic in reset, which opens the sense gates, so a test-mode
        margin measured there prints the normal-mode margins.
@@ -235,5 +243,6 @@ ota_offset benches at commit 03a839e, its held deck at commit ef23418.
      - serious
      - One command bench named logic runs both Icarus runs, rst_n starts unknown and falls at
        1 ns with clk high.
-     - Not built yet: it comes with the logic bench (listed as logic_bench and
-       logic_reset_test).
+     - logic bench: 0 failures over 481 tests and 0 unknown outputs (rows logic_bench and
+       logic_reset); tests/test_rtl.py fails on any initial value in rtl/. The planted fault
+       (hold flag on the rising edge of clk) is caught by logic_bench.
