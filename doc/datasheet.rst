@@ -259,7 +259,7 @@ as in the lecture notes "Switched Capacitor Gain Stages" (section "SC Noise Anal
 phase-1 term is the charge left on the top plates when p1e opens, referred to the output
 through C2 with the OTA input capacitance of the plan's budget (0.27 pF). The crossings of the
 specification's ranges, with every block schematic, are in the record Crossings, where every
-row is met (``make crossings`` at commit a5fb337), with a noise of 495.7 uV at worst
+row is met (``make crossings`` at commit 9e02877), with a noise of 495.7 uV at worst
 (slow_low_passives).
 
 Curves
@@ -415,10 +415,12 @@ Test procedure
    atn from F6 as in step 4. The input-referred offset is the reading over the bus gain of
    step 2, since both readings pass through the same sense gates and tester load.
 4. Reading. Read the bus from 1 us after the sense edge (F6 in offset mode, F7 in force mode),
-   and finish within 2 us of the first reading. Leakage into the held top plates grows with
-   temperature: at 125 C (ss_hot) the reading drifts 0.313 mV, input-referred, over those
-   2 us, against 0.5 mV allowed. At tt the hold bench read 0.005 mV over the same time (``signoff sim signoff/tamset.toml hold
-   --corner tt`` on the working tree over commit 8071f9e).
+   and finish within 2 us of the first reading. The bus has settled well before, and the
+   offset and force benches read it 0.6 us after the sense edge. Leakage into the held top
+   plates grows with temperature: at 125 C (ss_hot) the reading drifts 0.313 mV,
+   input-referred, over those 2 us, against 0.5 mV allowed. At tt the hold bench read
+   0.005 mV over the same time (``signoff sim signoff/tamset.toml hold --corner tt`` on the
+   working tree over commit 8071f9e).
 5. Leave the test by lowering test_en. Wait two periods before the next test or normal use.
 
 Expected readings and pass limits, from the force and offset benches on the extracted core:
@@ -439,11 +441,11 @@ Expected readings and pass limits, from the force and offset benches on the extr
      - within -5.53 to +5.22 mV (mean and 3 sigma of 30 mismatch samples at tt)
      - 15 mV in magnitude
 
-The bus reads less than the held output: the sense gates and the tester's 1 Mohm load the held
-stage, which drops the bus gain by 0.59% (ff_cold) to 1.28% (ss_hot) from the held gain. The pass limit on the bus
-gain is the specification's 3.96 to 4.04 reduced by that loss at its worst and least. Before
-the sense gates close, the held sample itself has a gain of 3.989 to 3.992 (row test_force_gain),
-the closed-loop gain of normal operation.
+The bus reads less than the held output: the sense gates and the tester's 1 Mohm load the
+held stage, which drops the bus gain by 0.59% (ff_cold) to 1.28% (ss_hot) from the held gain.
+The pass limit on the bus gain is the specification's 3.96 to 4.04 reduced by that loss at its
+worst and least. Before the sense gates close, the held sample itself has a gain of 3.989 to
+3.992 (row test_force_gain), the closed-loop gain of normal operation.
 
 Behavioural model
 -----------------

@@ -148,7 +148,7 @@ ota_offset benches at commit 03a839e, its held deck at commit ef23418.
      - loop and noise benches at every corner, extracted core: the output common mode within
        3.86 (tt), 2.29 (ss_hot), 1.98 (ss_cold) and 4.66 mV (ff_cold) of vcm in the worse held
        phase of the two benches; both rows met. The crossings record meets
-       the noise bench's row at every crossing (4.77 mV at worst, slow_cold).
+       the noise bench's row at every crossing (4.65 mV at worst, slow_cold, at commit 9e02877).
    * - V2
      - The OTA's PMOS sources had gm of 1.59 gm1 at ss_hot and the thermal noise factor was
        3.3; phase-2 noise 359 uV at ss_hot.
