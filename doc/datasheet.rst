@@ -581,6 +581,43 @@ differs by 0.059% and more), and one with half the true gm1 misses it at every c
 and more), so the bound tests the settling too. The 10 MS/s figures of the model are published
 only where the 45 ns row holds.
 
+The model's records are too long for CI. ``make model-records`` on the working tree at commit
+ddc82cf (model bench parameters of that run, extracted core; doc/model.rst gives each record in
+full) gave these figures, all from the model except the transistors' 45 ns column:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - error at 90 ns for +-175 mV input, % of 1.4 V
+     - -+0.105
+     - -+0.135
+     - -+0.105
+     - -+0.104
+   * - largest departure from a straight line, % of 1.4 V
+     - 0.0019
+     - 0.0068
+     - 0.0021
+     - 0.0011
+   * - gain spread over 1,000 draws of the MIM units, 3 sigma
+     - 0.057%
+     - 0.057%
+     - 0.057%
+     - 0.057%
+   * - settling at 10 MS/s, error 45 ns into phase 2, model / transistors, % of final value
+     - 0.173 / 0.129
+     - 0.735 / 0.716
+     - 0.115 / 0.118
+     - 0.032 / 0.021
+
+The noise against temperature rises from 325.5 uV at -40 C to 425.3 uV at 125 C with the high
+capacitors and from 356.8 to 466.3 uV with the low ones (curve above). At 10 MS/s the stage
+misses the stretch row's 0.1% at tt, ss_hot and ss_cold, as the transistors do.
+
 Test-mode logic
 ---------------
 
