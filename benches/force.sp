@@ -35,13 +35,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(vop) v(von) v(atp) v(atn) v(xdut.sense) v(xdut.p2) v(relay)
+save v(vop) v(von) v(atp) v(atn) v(xdut.sense) v(xdut.p2) v(relay) v(clk) i(vdd)
 tran 0.1n 8u 0 1n
 let vod = v(vop) - v(von)
+let voc = (v(vop) + v(von))/2
+let isupply = -i(vdd)
 let vbus = v(atp) - v(atn)
 let sense = v(xdut.sense)
 let p2 = v(xdut.p2)
 let relay = v(relay)
-wrdata force.dat vod vbus sense p2 relay
+let clk = v(clk)
+wrdata force.dat vod voc isupply vbus sense p2 relay clk
 .endc
 .end

@@ -339,8 +339,11 @@ With the cmc dummies of commit a5fb337 as well, sample 16 of the new draw fails 
 bench's settled check: its supply current at the start of the record is 0.113% from its value
 one record later, against 0.1%, so the offset and gain_mismatch rows give no value
 (``signoff run signoff/tamset.toml --only spec,faults``, working tree over commit ddc82cf).
-The same sample with the old logic netlist reads 0.018% (scratch copy). This is not mended
-here.
+The same sample with the old logic netlist reads 0.018% (scratch copy). With the final logic
+netlist of the force-mode mend the samples are drawn afresh once more, and all 30 pass in
+``signoff run signoff/tamset.toml`` at commit f9cd1c3 (offset from -5.53 to +5.22 mV about its
+mean, 3 sigma). The settled checks themselves are unchanged, and their margin is thin: the
+largest start_cm_mv of that run is 0.92 mV against 1 mV.
 
 Slewing law of the behavioural model
 ------------------------------------

@@ -249,8 +249,10 @@ def force():
     stage's own. The bus reading then also carries the sense gates and the tester's 1 Mohm.
     """
     folder = run_folder()
-    table = measure.read_table(folder / "force.dat", ["time", "vod", "vbus", "sense", "p2", "relay"])
+    table = measure.read_table(folder / "force.dat", ["time", "vod", "voc", "isupply", "vbus", "sense", "p2", "relay", "clk"])
     vdd = supply()
+    clock = {"clk_rise": measure.crossings(table["time"], table["clk"], vdd / 2, rising=True)}
+    settled_at_start(table, clock, 2500e-9, 2700e-9)
     sense = measure.crossings(table["time"], table["sense"], vdd / 2, rising=True)
     if sense.size != 2:
         raise MeasurementError(f"sense closed {sense.size} times, expected twice")

@@ -4,10 +4,10 @@ import pytest
 from tamset import post
 from tamset.measure import MeasurementError
 
-COLUMNS = ["time", "vod", "vbus", "sense", "p2", "relay"]
+COLUMNS = ["time", "vod", "voc", "isupply", "vbus", "sense", "p2", "relay", "clk"]
 
 
-def force_table(folder, held=(0.6, -0.6), bus=(0.594, -0.594), release=(4.6e-6, 7.2e-6)):
+def force_table(folder, held=(0.6, -0.6), bus=(0.594, -0.594), release=(4.6e-6, 7.2e-6), common_drift=0.0):
     """Two force-mode holds, sense closing at 4.7 and 7.3 us, with known levels."""
     time = np.arange(0, 8e-6, 1e-9)
     sense_edges = (4.7e-6, 7.3e-6)
@@ -16,7 +16,10 @@ def force_table(folder, held=(0.6, -0.6), bus=(0.594, -0.594), release=(4.6e-6, 
     vbus = np.where(time < 6e-6, bus[0], bus[1])
     relay = np.where((time < release[0]) | ((time >= 5.75e-6) & (time < release[1])), 1.0, 0.0)
     p2 = np.full_like(time, 1.8)
-    table = np.column_stack([time, vod, vbus, sense, p2, relay])
+    clk = np.where(np.mod(time, 200e-9) < 100e-9, 1.8, 0.0)
+    voc = np.full_like(time, 0.9) + common_drift * (time < 2.65e-6)
+    isupply = np.full_like(time, 4.6e-4)
+    table = np.column_stack([time, vod, voc, isupply, vbus, sense, p2, relay, clk])
     np.savetxt(folder / "force.dat", table, header=" ".join(COLUMNS), comments="")
 
 
@@ -53,5 +56,11 @@ def test_force_fails_while_the_tester_still_drives(tmp_path, monkeypatch, capsys
 
 
 def test_force_fails_without_its_table(tmp_path, monkeypatch, capsys):
+    with pytest.raises(MeasurementError):
+        run_force(tmp_path, monkeypatch, capsys)
+
+
+def test_force_fails_before_the_stage_has_settled(tmp_path, monkeypatch, capsys):
+    force_table(tmp_path, common_drift=2e-3)
     with pytest.raises(MeasurementError):
         run_force(tmp_path, monkeypatch, capsys)
