@@ -4,16 +4,19 @@ tamset power with the clocks running
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/loads.inc
 .param cmc_start=0.713
+.param clock_period=200n
 
 xdut vdd 0 vip vin vop von vcm iref clk rst_n test_en test_sel1 test_sel0 atp atn tamset
 
-vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n 99.8n 200n)
+vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n {clock_period/2 - 0.2n} {clock_period})
+vperiod period 0 dc {clock_period}
+rperiod period 0 1meg
 vrst rst_s 0 pwl(0 0 50n 0 51n {vdd})
 vten ten_s 0 0
 vsel1 sel1_s 0 0
 vsel0 sel0_s 0 0
-vinp vip_s vcm sin(0 0.0875 507.8125k)
-vinn vin_s vcm sin(0 -0.0875 507.8125k)
+vinp vip_s vcm sin(0 0.0875 {13/(128*clock_period)})
+vinn vin_s vcm sin(0 -0.0875 {13/(128*clock_period)})
 
 .ic v(xdut.cmc)={cmc_start} v(xdut.tp)=0.9 v(xdut.tn)=0.9 v(xdut.b1p)=0.9 v(xdut.b1n)=0.9
 
@@ -21,8 +24,11 @@ vinn vin_s vcm sin(0 -0.0875 507.8125k)
 set num_threads=1
 * ngspice's own sparse solver: KLU stalls in the first nanoseconds of the extracted core at tt
 save v(vdd) i(vdd)
+let period = @vperiod[dc]
+let period_ns = 1e9*period
+echo "clock_period_ns = $&period_ns"
 tran 0.1n 2u 0 1n
-* four whole periods after a pre-roll of four
+* whole periods at either rate, after a pre-roll of 1.2 us
 let supply_a = 1
 meas tran supply_a avg i(vdd) from=1.2u to=2u
 meas tran supply_v avg v(vdd) from=1.2u to=2u

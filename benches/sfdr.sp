@@ -4,19 +4,22 @@ tamset SFDR, 1.4 Vpp differential output sine coherent over 128 samples
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/loads.inc
 .param cmc_start=0.713
+.param clock_period=200n
 
 xdut vdd 0 vip vin vop von vcm iref clk rst_n test_en test_sel1 test_sel0 atp atn tamset
 
-vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n 99.8n 200n)
+vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n {clock_period/2 - 0.2n} {clock_period})
+vperiod period 0 dc {clock_period}
+rperiod period 0 1meg
 vrst rst_s 0 pwl(0 0 50n 0 51n {vdd})
 vten ten_s 0 0
 vsel1 sel1_s 0 0
 vsel0 sel0_s 0 0
 
-* tone in bin 13 of 128 at 5 MS/s, 0.35 Vpp differential at the input; make sfdr61 moves it
+* tone in bin 13 of 128 samples, 0.35 Vpp differential at the input; make sfdr61 moves it
 .param tone_bin=13
-vinp vip_s vcm sin(0 0.0875 {tone_bin*5e6/128})
-vinn vin_s vcm sin(0 -0.0875 {tone_bin*5e6/128})
+vinp vip_s vcm sin(0 0.0875 {tone_bin/(128*clock_period)})
+vinn vin_s vcm sin(0 -0.0875 {tone_bin/(128*clock_period)})
 vtone tone 0 dc {tone_bin}
 rtone tone 0 1meg
 
@@ -30,7 +33,11 @@ set wr_vecnames
 option numdgt=10
 save v(vop) v(von) v(vip_s) v(vin_s) v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(clk) i(vdd)
 * a pre-roll of 4 us, the record of 128 periods and one more period to show the pre-roll settled
-tran 0.1n 29.85u 0 1n
+let period = @vperiod[dc]
+let period_ns = 1e9*period
+echo "clock_period_ns = $&period_ns"
+let stop = 4u + 129.25*period
+tran 0.1n $&stop 0 1n
 let bin = @vtone[dc]
 echo "tone_bin = $&bin"
 let vod = v(vop) - v(von)

@@ -4,10 +4,13 @@ tamset stage, sample error against 4.00 x input
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/loads.inc
 .param cmc_start=0.713
+.param clock_period=200n
 
 xdut vdd 0 vip vin vop von vcm iref clk rst_n test_en test_sel1 test_sel0 atp atn tamset
 
-vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n 99.8n 200n)
+vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n {clock_period/2 - 0.2n} {clock_period})
+vperiod period 0 dc {clock_period}
+rperiod period 0 1meg
 vrst rst_s 0 pwl(0 0 50n 0 51n {vdd})
 vten ten_s 0 0
 vsel1 sel1_s 0 0
@@ -17,9 +20,9 @@ vsel0 sel0_s 0 0
 .param input_cm=0
 vicm vcm_in vcm dc {input_cm}
 
-* twelve levels across the full scale, each changed in the middle of phase 2
-vinp vip_s vcm_in pwl(0 0 750n 0 751n -0.0875 950n -0.0875 951n -0.0625 1150n -0.0625 1151n -0.0375 1350n -0.0375 1351n -0.0125 1550n -0.0125 1551n 0.0125 1750n 0.0125 1751n 0.0375 1950n 0.0375 1951n 0.0625 2150n 0.0625 2151n 0.0875 2350n 0.0875 2351n 0.075 2550n 0.075 2551n -0.075 2750n -0.075 2751n 0.025 2950n 0.025 2951n -0.025)
-vinn vin_s vcm_in pwl(0 0 750n 0 751n 0.0875 950n 0.0875 951n 0.0625 1150n 0.0625 1151n 0.0375 1350n 0.0375 1351n 0.0125 1550n 0.0125 1551n -0.0125 1750n -0.0125 1751n -0.0375 1950n -0.0375 1951n -0.0625 2150n -0.0625 2151n -0.0875 2350n -0.0875 2351n -0.075 2550n -0.075 2551n 0.075 2750n 0.075 2751n -0.025 2950n -0.025 2951n 0.025)
+* twelve levels across the full scale, each changed in the middle of phase 2, after a pre-roll of four periods
+vinp vip_s vcm_in pwl(0 0 {3.75*clock_period} 0 {3.75*clock_period + 1n} -0.0875 {4.75*clock_period} -0.0875 {4.75*clock_period + 1n} -0.0625 {5.75*clock_period} -0.0625 {5.75*clock_period + 1n} -0.0375 {6.75*clock_period} -0.0375 {6.75*clock_period + 1n} -0.0125 {7.75*clock_period} -0.0125 {7.75*clock_period + 1n} 0.0125 {8.75*clock_period} 0.0125 {8.75*clock_period + 1n} 0.0375 {9.75*clock_period} 0.0375 {9.75*clock_period + 1n} 0.0625 {10.75*clock_period} 0.0625 {10.75*clock_period + 1n} 0.0875 {11.75*clock_period} 0.0875 {11.75*clock_period + 1n} 0.075 {12.75*clock_period} 0.075 {12.75*clock_period + 1n} -0.075 {13.75*clock_period} -0.075 {13.75*clock_period + 1n} 0.025 {14.75*clock_period} 0.025 {14.75*clock_period + 1n} -0.025)
+vinn vin_s vcm_in pwl(0 0 {3.75*clock_period} 0 {3.75*clock_period + 1n} 0.0875 {4.75*clock_period} 0.0875 {4.75*clock_period + 1n} 0.0625 {5.75*clock_period} 0.0625 {5.75*clock_period + 1n} 0.0375 {6.75*clock_period} 0.0375 {6.75*clock_period + 1n} 0.0125 {7.75*clock_period} 0.0125 {7.75*clock_period + 1n} -0.0125 {8.75*clock_period} -0.0125 {8.75*clock_period + 1n} -0.0375 {9.75*clock_period} -0.0375 {9.75*clock_period + 1n} -0.0625 {10.75*clock_period} -0.0625 {10.75*clock_period + 1n} -0.0875 {11.75*clock_period} -0.0875 {11.75*clock_period + 1n} -0.075 {12.75*clock_period} -0.075 {12.75*clock_period + 1n} 0.075 {13.75*clock_period} 0.075 {13.75*clock_period + 1n} -0.025 {14.75*clock_period} -0.025 {14.75*clock_period + 1n} 0.025)
 
 .ic v(xdut.cmc)={cmc_start} v(xdut.tp)=0.9 v(xdut.tn)=0.9 v(xdut.b1p)=0.9 v(xdut.b1n)=0.9
 
@@ -30,7 +33,11 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(vop) v(von) v(vip_s) v(vin_s) v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(clk) v(ns) v(nsb)
-tran 0.1n 3.25u 0 1n
+let period = @vperiod[dc]
+let period_ns = 1e9*period
+echo "clock_period_ns = $&period_ns"
+let stop = 16.25*period
+tran 0.1n $&stop 0 1n
 rusage trantime
 let vod = v(vop) - v(von)
 let vid = v(vip_s) - v(vin_s)
