@@ -138,22 +138,40 @@ proc cascode_row {name out_offset other_offset fingers} {
     return [list $out $other]
 }
 
-# rows, bottom to top
-place sinks nfet_01v8 11 0 5 1.4 20
-place ncasp nfet_01v8 14 9 5 0.5 7
-place ncasn nfet_01v8 36 9 5 0.5 7
-place dummy_left nfet_01v8_lvt 0.5 18 7 0.75 2
-place pair nfet_01v8_lvt 4.4 18 7 0.75 16
-place dummy_right nfet_01v8_lvt 22.88 18 7 0.75 2
-place tail nfet_01v8 27.7 18 5 1.4 20
-place pcasp pfet_01v8 10 29.5 10 0.5 20
-place pcasn pfet_01v8 30 29.5 10 0.5 20
-place sources pfet_01v8 0.5 44 15 1.05 40
+# metal1 across the gap between two ring sides, tying the rings of one supply
+proc ring_fill {x1 y1 x2 y2} {
+    rect metal1 $x1 [expr {$y1 - 0.115}] $x2 [expr {$y2 + 0.115}]
+}
+
+# a trunk from a bus inside a ring to the ring's metal1 side
+proc ring_trunk {x bus_y ring_y} {
+    via2 $x $bus_y
+    ring_tap $x $ring_y
+    trunk $x [expr {min($bus_y, $ring_y)}] [expr {max($bus_y, $ring_y)}]
+}
+
+# rows, bottom to top, every row centred on x = 31.05
+# Rings of one supply sit 1.0 um apart (nmos) or 1.9 um (pmos, nwell 1.37 apart),
+# nmos to pmos 2.0 um. The nmos cascodes sit 1 um above the pair so that their gate
+# bus runs through the pair between its tail bus and its top pads.
+place sinks nfet_01v8 1.75 0 5 1.4 34
+place tail nfet_01v8 1.75 7.57 5 1.4 34
+place ncasp nfet_01v8 0.5 16.14 5 0.5 12
+place dummy_left nfet_01v8_lvt 12.02 15.14 7 0.75 2
+place pair nfet_01v8_lvt 15.92 15.14 7 0.75 28
+place dummy_right nfet_01v8_lvt 46.86 15.14 7 0.75 2
+place ncasn nfet_01v8 50.98 16.14 5 0.5 12
+place pcasp pfet_01v8 2.05 25.71 10 0.5 34
+place pcasn pfet_01v8 32.05 25.71 10 0.5 34
+place sources_a pfet_01v8 7.7 39.27 15 1.05 34
+place sources_b pfet_01v8 7.7 57.83 15 1.05 34
 
 # sinks xm10 to xm13
-# Drain strips alternate sinkp and sinkn. Fixed-half fingers take vbn from the
-# top pads and cmc fingers take the bottom pads, so each of the four devices has
-# its centroid within a tenth of a finger of the row centre.
+# Drain strips alternate sinkp and sinkn, sinkp taking the left end, so the two
+# are mirror images about the row centre. Fixed-half fingers take vbn from the
+# top pads and cmc fingers the bottom pads. By finger (0 to 33) the cmc halves are
+# xm12 at 3 12 16 20 31 and xm13 at their mirrors 30 21 17 13 2: centroids 16.4
+# and 16.6, and 16.5 for both fixed halves, the row centre being 16.5.
 set y0 [get sinks diffusion]
 set sinkp_y [expr {$y0 + 0.8}]
 set sinkn_y [expr {$y0 + 2.5}]
@@ -161,38 +179,69 @@ set vss_y [expr {$y0 + 4.2}]
 hbus [inner_left sinks] [inner_right sinks] $sinkp_y
 hbus [inner_left sinks] [inner_right sinks] $sinkn_y
 hbus [inner_left sinks] [inner_right sinks] $vss_y
-strips sinks $sinkp_y {0 4 8 12 16 20}
-strips sinks $sinkn_y {2 6 10 14 18}
-strips sinks $vss_y [range_list 1 19 2]
+strips sinks $sinkp_y [range_list 0 32 4]
+strips sinks $sinkn_y [range_list 2 34 4]
+strips sinks $vss_y [range_list 1 33 2]
 hbus [inner_left sinks] [inner_right sinks] [get sinks top_pad] 0.3
 hbus [inner_left sinks] [inner_right sinks] [get sinks bottom_pad] 0.3
-gates sinks top_pad {0 4 8 16 19 1 5 10 13 18}
-gates sinks bottom_pad {3 7 11 12 15 2 6 9 14 17}
-
-# nmos cascodes xm8 xm9
-foreach name {ncasp ncasn} {
-    lassign [cascode_row $name 1.0 4.0 7] out_y($name) sink_y($name)
+set cmc_fingers {3 12 16 20 31 2 13 17 21 30}
+set vbn_fingers {}
+foreach k [range_list 0 33 1] {
+    if {[lsearch $cmc_fingers $k] < 0} {
+        lappend vbn_fingers $k
+    }
 }
-hbus [inner_left ncasp] [inner_right ncasn] [get ncasp top_pad] 0.3
+gates sinks top_pad $vbn_fingers
+gates sinks bottom_pad $cmc_fingers
+
+# tail xm3: tail on the even strips, vss on the odd, every gate on the bottom pads
+set y0 [get tail diffusion]
+set tail_low_y [expr {$y0 + 1.0}]
+set tail_vss_y [expr {$y0 + 3.2}]
+hbus [inner_left tail] [inner_right tail] $tail_low_y
+hbus [inner_left tail] [inner_right tail] $tail_vss_y
+strips tail $tail_low_y [range_list 0 34 2]
+strips tail $tail_vss_y [range_list 1 33 2]
+gate_bar tail bottom_pad
+hbus [inner_left tail] [inner_right tail] [get tail bottom_pad] 0.3
+gates tail bottom_pad [range_list 0 33 1]
+
+# nmos cascodes xm8 xm9, their gates on one bus through the pair row
+foreach name {ncasp ncasn} {
+    lassign [cascode_row $name 1.0 4.0 12] out_y($name) sink_y($name)
+}
+set vbnc_y [get ncasp top_pad]
+hbus [inner_left ncasp] [inner_right ncasn] $vbnc_y 0.3
 
 # input pair xm1 xm2
-# By finger the row runs AAA BBBB AA BBBB AAA, A being xm1 (inp, foldn), so
-# both halves have their centroid on the row centre.
+# By finger the row runs A BB AA BB ... AA BB A, A being xm1 (inp, foldn): the
+# drain strips alternate the two halves, xm1 taking both ends, so both halves
+# have their centroid on the row centre.
 set y0 [get pair diffusion]
 set foldn_y [expr {$y0 + 1.2}]
 set foldp_y [expr {$y0 + 3.2}]
 set tail_y [expr {$y0 + 5.2}]
 hbus [inner_left pair] [inner_right pair] $foldn_y
 hbus [inner_left pair] [inner_right pair] $foldp_y
-set tail_x [expr {([get dummy_right ring_right] + [get tail x]) / 2.0}]
-hbus [inner_left pair] [expr {$tail_x + 0.2}] $tail_y
-strips pair $foldn_y {0 2 8 14 16}
-strips pair $foldp_y {4 6 10 12}
-strips pair $tail_y [range_list 1 15 2]
+hbus [inner_left pair] [inner_right pair] $tail_y
+strips pair $foldn_y [range_list 0 28 4]
+strips pair $foldp_y [range_list 2 26 4]
+strips pair $tail_y [range_list 1 27 2]
 hbus [inner_left pair] [inner_right pair] [get pair top_pad] 0.3
 hbus [inner_left pair] [inner_right pair] [get pair bottom_pad] 0.3
-gates pair top_pad {0 1 2 7 8 13 14 15}
-gates pair bottom_pad {3 4 5 6 9 10 11 12}
+set inp_fingers {}
+set inn_fingers {}
+foreach k [range_list 0 27 1] {
+    # finger k has its drain on strip k or k + 1, whichever is even
+    set drain [expr {$k + $k % 2}]
+    if {$drain % 4 == 0} {
+        lappend inp_fingers $k
+    } else {
+        lappend inn_fingers $k
+    }
+}
+gates pair top_pad $inp_fingers
+gates pair bottom_pad $inn_fingers
 
 # dummies at both ends of the pair
 # Every terminal goes to the ring, so LVS drops them. The ring carries metal1
@@ -213,111 +262,98 @@ foreach name {dummy_left dummy_right} {
     via1 [gate_x $name 0] $pad_y
     rect metal2 [expr {$left - 0.35}] $pad_y [expr {$left - 0.05}] $strap_y
 }
-set ring_y [get pair y]
-rect metal1 [expr {[get dummy_left ring_right] - 0.3}] [expr {$ring_y - 0.115}] [expr {[get pair x] + 0.3}] [expr {$ring_y + 0.115}]
-rect metal1 [expr {[get pair ring_right] - 0.3}] [expr {$ring_y - 0.115}] [expr {[get dummy_right x] + 0.3}] [expr {$ring_y + 0.115}]
 
-# tail xm3
-set y0 [get tail diffusion]
-set tail_low_y [expr {$y0 + 1.0}]
-set tail_vss_y [expr {$y0 + 3.2}]
-hbus [expr {$tail_x - 0.2}] [inner_right tail] $tail_low_y
-hbus [inner_left tail] [inner_right tail] $tail_vss_y
-strips tail $tail_low_y [range_list 0 20 2]
-strips tail $tail_vss_y [range_list 1 19 2]
-gate_bar tail bottom_pad
-hbus [inner_left tail] [inner_right tail] [get tail bottom_pad] 0.3
-gates tail bottom_pad [range_list 0 19 1]
-via2 $tail_x $tail_low_y
-via2 $tail_x $tail_y
-trunk $tail_x $tail_low_y $tail_y
-
-# pmos cascodes xm6 xm7
+# pmos cascodes xm6 xm7, their gates on one bus across both
 foreach name {pcasp pcasn} {
-    lassign [cascode_row $name 2.0 6.0 20] out_y($name) fold_y($name)
+    lassign [cascode_row $name 2.0 6.0 34] out_y($name) fold_y($name)
 }
-hbus [inner_left pcasp] [inner_right pcasn] [get pcasp top_pad] 0.3
+set vbpc_y [get pcasp top_pad]
+hbus [inner_left pcasp] [inner_right pcasn] $vbpc_y 0.3
 
 # pmos sources xm4 xm5
-# One row of 40 fingers on a shared vdd source. Drain strips alternate xm4 and
-# xm5, xm4 taking both end strips, so each has 20 fingers about the centre.
-set y0 [get sources diffusion]
-set src_foldp_y [expr {$y0 + 2.5}]
-set src_foldn_y [expr {$y0 + 6.5}]
-set vdd_y [expr {$y0 + 10.5}]
-hbus [inner_left sources] [inner_right sources] $src_foldp_y
-hbus [inner_left sources] [inner_right sources] $src_foldn_y
-hbus [inner_left sources] [inner_right sources] $vdd_y
-strips sources $src_foldp_y [range_list 0 40 4]
-strips sources $src_foldn_y [range_list 2 38 4]
-strips sources $vdd_y [range_list 1 39 2]
-gate_bar sources bottom_pad
-hbus [inner_left sources] [inner_right sources] [get sources bottom_pad] 0.3
-gates sources bottom_pad [range_list 0 39 1]
+# Two rows of 34 fingers on a shared vdd source. In each row the drain strips
+# alternate xm4 and xm5; xm4 takes the left end strip in the lower row and xm5 in
+# the upper, so each device has 17 fingers a row, at 16.47 and 16.53 of 16.5 by
+# finger, and its centroid on the block centre line and between the rows.
+foreach {name left_net} {sources_a foldp sources_b foldn} {
+    set y0 [get $name diffusion]
+    set bus(foldp) [expr {$y0 + 2.5}]
+    set bus(foldn) [expr {$y0 + 6.5}]
+    set bus(vdd) [expr {$y0 + 10.5}]
+    foreach net {foldp foldn vdd} {
+        hbus [inner_left $name] [inner_right $name] $bus($net)
+        set src_y($name,$net) $bus($net)
+    }
+    set right_net [expr {$left_net eq "foldp" ? "foldn" : "foldp"}]
+    strips $name $bus($left_net) [range_list 0 32 4]
+    strips $name $bus($right_net) [range_list 2 34 4]
+    strips $name $bus(vdd) [range_list 1 33 2]
+    gate_bar $name bottom_pad
+    hbus [inner_left $name] [inner_right $name] [get $name bottom_pad] 0.3
+    gates $name bottom_pad [range_list 0 33 1]
+}
 
-# trunks on metal3
+# signal trunks on metal3, mirrored about x = 31.05 where they come in pairs
+set foldp_x 20
+set foldn_x 42.1
+set tail_xs {25 37.1}
 foreach {x ys} [list \
-    6 [list $foldn_y $src_foldn_y] \
-    11 [list $foldp_y $fold_y(pcasp) $src_foldp_y] \
-    15 [list $out_y(ncasp) $out_y(pcasp)] \
-    17 [list $sinkp_y $sink_y(ncasp)] \
-    29 [list [get sinks top_pad] [get tail bottom_pad]] \
-    36.5 [list $out_y(ncasn) $out_y(pcasn)] \
-    37.7 [list $sinkn_y $sink_y(ncasn)] \
-    40.1 [list $fold_y(pcasn) $src_foldn_y]] {
+    4 [list $out_y(ncasp) $out_y(pcasp)] \
+    58.1 [list $out_y(ncasn) $out_y(pcasn)] \
+    8 [list $sinkp_y $sink_y(ncasp)] \
+    54.1 [list $sinkn_y $sink_y(ncasn)] \
+    [lindex $tail_xs 0] [list $tail_low_y $tail_y] \
+    [lindex $tail_xs 1] [list $tail_low_y $tail_y] \
+    $foldp_x [list $foldp_y $fold_y(pcasp) $src_y(sources_a,foldp) $src_y(sources_b,foldp)] \
+    $foldn_x [list $foldn_y $fold_y(pcasn) $src_y(sources_a,foldn) $src_y(sources_b,foldn)] \
+    31.05 [list [get sinks top_pad] [get tail bottom_pad]] \
+    31.05 [list [get sources_a bottom_pad] [get sources_b bottom_pad]]] {
     foreach y $ys {
         via2 $x $y
     }
     trunk $x [lindex $ys 0] [lindex $ys end]
 }
 
-# supplies
-set vss_left 19
-ring_tap $vss_left [get sinks ring_top]
-ring_tap $vss_left [get ncasp y]
-ring_tap $vss_left [get pair y]
-via2 $vss_left $vss_y
-trunk $vss_left $vss_y [get pair y]
+# vss: metal1 across the gaps between the nmos rings, and short trunks from the
+# sink and tail vss buses to the ring above each
+ring_fill 1.775 [get sinks ring_top] 60.325 [get tail y]
+ring_fill 1.775 [get tail ring_top] 60.325 [get pair y]
+ring_fill 0.525 [get tail ring_top] 11.095 [get ncasp y]
+ring_fill 51.005 [get tail ring_top] 61.575 [get ncasn y]
+foreach x {4.5 18 44.1 57.6} {
+    ring_trunk $x $vss_y [get sinks ring_top]
+    ring_trunk $x $tail_vss_y [get tail ring_top]
+}
 
-set vss_right 38.9
-ring_tap $vss_right [get sinks ring_top]
-ring_tap $vss_right [get ncasn y]
-ring_tap $vss_right [get tail y]
-via2 $vss_right $vss_y
-via2 $vss_right $tail_vss_y
-trunk $vss_right $vss_y $tail_vss_y
-
-set vdd_left 13
-ring_tap $vdd_left [get pcasp ring_top]
-ring_tap $vdd_left [get sources y]
-via2 $vdd_left $vdd_y
-trunk $vdd_left [get pcasp ring_top] $vdd_y
-
-set vdd_right 44.5
-ring_tap $vdd_right [get pcasn ring_top]
-ring_tap $vdd_right [get sources y]
-via2 $vdd_right $vdd_y
-trunk $vdd_right [get pcasn ring_top] $vdd_y
+# vdd: the same across the pmos rings, and trunks from the source vdd buses
+ring_fill 2.075 [get pcasp ring_top] 60.025 [get sources_a y]
+ring_fill 7.725 [get sources_a ring_top] 54.375 [get sources_b y]
+foreach x {11 26 36.1 51.1} {
+    ring_trunk $x $src_y(sources_a,vdd) [get sources_a ring_top]
+    ring_trunk $x $src_y(sources_b,vdd) [get sources_b ring_top]
+}
 
 # ports, in the order of the subcircuit
-pin vdd metal3 $vdd_left 50 1
-pin vss metal3 $vss_left 12 2
-pin inp metal2 8 [get pair top_pad] 3
-pin inn metal2 8 [get pair bottom_pad] 4
-pin outp metal3 15 20 5
-pin outn metal3 36.5 20 6
-pin cmc metal2 30 [get sinks bottom_pad] 7
-pin vbn metal3 29 12 8
-pin vbnc metal2 30 [get ncasp top_pad] 9
-pin vbp metal2 30 [get sources bottom_pad] 10
-pin vbpc metal2 28.5 [get pcasp top_pad] 11
+set vdd_y [expr {([get sources_a ring_top] + [get sources_b y]) / 2.0}]
+set vss_y_pin [expr {([get sinks ring_top] + [get tail y]) / 2.0}]
+pin vdd metal1 31.05 $vdd_y 1
+pin vss metal1 31.05 $vss_y_pin 2
+pin inp metal2 31.05 [get pair top_pad] 3
+pin inn metal2 31.05 [get pair bottom_pad] 4
+pin outp metal3 4 24 5
+pin outn metal3 58.1 24 6
+pin cmc metal2 31.05 [get sinks bottom_pad] 7
+pin vbn metal3 31.05 7 8
+pin vbnc metal2 31.05 $vbnc_y 9
+pin vbp metal3 31.05 [expr {[get sources_a ring_top] + 1.0}] 10
+pin vbpc metal2 31.05 $vbpc_y 11
 
 # inner nets read by the stage benches
-pin tail metal3 $tail_x 22
-pin foldp metal3 11 28
-pin foldn metal3 40.1 43
-pin sinkp metal3 17 7.5
-pin sinkn metal3 37.7 7.5
+pin tail metal3 [lindex $tail_xs 0] 14.6
+pin foldp metal3 $foldp_x 24.7
+pin foldn metal3 $foldn_x 24.7
+pin sinkp metal3 8 14.6
+pin sinkn metal3 54.1 14.6
 
 select top cell
 save tamset_ota
