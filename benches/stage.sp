@@ -37,7 +37,7 @@ let period = @vperiod[dc]
 let period_ns = 1e9*period
 echo "clock_period_ns = $&period_ns"
 let stop = 16.25*period
-tran 0.1n $&stop 0 1n
+tran 0.1n $&stop 0 0.25n
 rusage trantime
 let vod = v(vop) - v(von)
 let vid = v(vip_s) - v(vin_s)

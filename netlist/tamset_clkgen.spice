@@ -42,23 +42,23 @@ xnand2_pb nand2 feedback1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=
 
 * non-overlap delay, p1b to nand2
 * long channel sets most of the non-overlap
-xfeedback1_an feedback1_a p1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfeedback1_an feedback1_a p1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * long channel sets most of the non-overlap
-xfeedback1_ap feedback1_a p1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfeedback1_ap feedback1_a p1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.55 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * long channel sets most of the non-overlap
-xfeedback1_n feedback1 feedback1_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfeedback1_n feedback1 feedback1_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * long channel sets most of the non-overlap
-xfeedback1_p feedback1 feedback1_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfeedback1_p feedback1 feedback1_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.55 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * non-overlap delay, p2b to nand1
 * long channel sets most of the non-overlap
-xfeedback2_an feedback2_a p2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfeedback2_an feedback2_a p2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * long channel sets most of the non-overlap
-xfeedback2_ap feedback2_a p2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfeedback2_ap feedback2_a p2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.55 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * long channel sets most of the non-overlap
-xfeedback2_n feedback2 feedback2_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfeedback2_n feedback2 feedback2_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * long channel sets most of the non-overlap
-xfeedback2_p feedback2 feedback2_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfeedback2_p feedback2 feedback2_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.55 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * early and late phase 1
 * drives the p1e chain and two gates

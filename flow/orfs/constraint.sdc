@@ -1,6 +1,7 @@
 current_design tamset_test
 
-create_clock -name clk -period 200 [get_ports clk]
+# 10 MS/s, the faster of the stage's two clock rates
+create_clock -name clk -period 100 [get_ports clk]
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
