@@ -80,5 +80,22 @@ let cmfb_outn = imag(i(vcmfb_outn))/(w*0.5)
 let load_outp = -imag(i(vload_outp))/(w*0.5)
 let load_outn = imag(i(vload_outn))/(w*0.5)
 wrdata caps.dat c1p c2p c1n c2n tp_total tn_total switch_tp switch_tn switch_outp switch_outn cmfb_outp cmfb_outn load_outp load_outn
+
+* output loads at the final output of the step, 0.9 V +- 0.35 V, at two frequencies for their series resistance
+alter vswitch_outp dc = 1.25
+alter vswitch_outn dc = 0.55
+alter vcmfb_outp dc = 1.25
+alter vcmfb_outn dc = 0.55
+alter vload_outp dc = 1.25
+alter vload_outn dc = 0.55
+ac lin 4 10meg 40meg
+let w = 2*pi*real(frequency)
+let switch_c = (imag(i(vswitch_outn)) - imag(i(vswitch_outp)))/w
+let switch_g = real(i(vswitch_outn)) - real(i(vswitch_outp))
+let cmfb_c = (imag(i(vcmfb_outn)) - imag(i(vcmfb_outp)))/w
+let cmfb_g = real(i(vcmfb_outn)) - real(i(vcmfb_outp))
+let load_c = (imag(i(vload_outn)) - imag(i(vload_outp)))/w
+let load_g = real(i(vload_outn)) - real(i(vload_outp))
+wrdata loads.dat switch_c switch_g cmfb_c cmfb_g load_c load_g
 .endc
 .end

@@ -74,6 +74,49 @@ def time_constant(c_ltot, beta, gm1):
     return _checked("C_Ltot", c_ltot) / (_checked("beta", beta) * _checked("gm1", gm1))
 
 
+def loop_time_constant(c_direct, branches, beta, gm1, delay):
+    """tau = -1/s at the slowest real root of
+
+        s C_direct + sum s C_k/(1 + s tau_k) + beta gm1 exp(-s t_d) = 0
+
+    the loop of the amplifying phase with the OTA's excess phase taken as a delay t_d, and each
+    load C_k that sits behind a series resistance as a branch of time constant tau_k. With no
+    branches and no delay it is C_direct/(beta gm1). The lecture notes take the OTA and the
+    loads as ideal.
+    """
+    c_direct = _checked("C_direct", c_direct)
+    loop_gm = _checked("beta", beta) * _checked("gm1", gm1)
+    delay = _checked("OTA delay", delay, positive=False)
+    if delay < 0:
+        raise ModelError(f"the OTA delay must not be negative, not {delay:g}")
+    branches = [(_checked("branch capacitance", c), _checked("branch time constant", tau)) for c, tau in branches]
+
+    def balance(s):
+        return s * c_direct + sum(s * c / (1 + s * tau) for c, tau in branches) + loop_gm * math.exp(-s * delay)
+
+    # the slow root lies between zero and the nearest branch pole: scan down from zero, then bisect
+    single = (c_direct + sum(c for c, _ in branches)) / loop_gm
+    floor = -10 / single
+    if branches:
+        floor = max(floor, -1 / max(tau for _, tau in branches) * (1 - 1e-9))
+    upper, lower = 0.0, None
+    for step in range(1, 1001):
+        s = floor * step / 1000
+        if balance(s) <= 0:
+            lower = s
+            break
+        upper = s
+    if lower is None:
+        raise ModelError("the loop has no real settling root; its delay is too long for its bandwidth")
+    for _ in range(100):
+        middle = 0.5 * (upper + lower)
+        if balance(middle) > 0:
+            upper = middle
+        else:
+            lower = middle
+    return -1 / (0.5 * (upper + lower))
+
+
 def _log_sinh(u):
     if u < 20:
         return math.log(math.sinh(u))
@@ -90,40 +133,42 @@ def _asinh_exp(log_value):
     return np.where(large, upper, lower)
 
 
-def settling_error(time, error0, gm1, i_slew, beta, c_ltot):
+def settling_error(time, error0, gm1, i_slew, beta, c_ltot, tau=None):
     """Differential error left at each time of the amplifying phase, from error0 at time 0.
 
     The lecture notes do not cover slewing. Each side's OTA current is taken as
-    i = I_slew tanh(gm1 v/I_slew), the law of a differential pair with the measured gm1 and
-    slewing current, driven by v = beta e/2, and C_Ltot de/dt = -2 i. With k = beta gm1/I_slew
-    and tau = C_Ltot/(beta gm1) the solution is
+    i = I_slew tanh(gm v/I_slew), the law of a differential pair with the measured slewing
+    current, driven by v = beta e/2, and C_Ltot de/dt = -2 i. Here gm = C_Ltot/(beta tau), the
+    transconductance that gives the loop's own time constant tau (by default C_Ltot/(beta gm1),
+    which makes gm the measured gm1). With k = beta gm/I_slew = C_Ltot/(I_slew tau) the
+    solution is
 
         sinh(k e/2) = sinh(k e0/2) exp(-t/tau)
 
-    which ramps at 2 I_slew/C_Ltot while e is well above the linear range 2 I_slew/(beta gm1)
-    and decays with tau well inside it.
+    which ramps at 2 I_slew/C_Ltot while e is well above the linear range 2/k and decays with
+    tau well inside it.
     """
     time = np.asarray(time, dtype=float)
     if np.any(time < 0) or not np.all(np.isfinite(time)):
         raise ModelError("settling times must be finite and not negative")
     error0 = _checked("initial error", error0, positive=False)
-    tau = time_constant(c_ltot, beta, gm1)
-    scale = beta * gm1 / _checked("I_slew", i_slew)
+    tau = time_constant(c_ltot, beta, gm1) if tau is None else _checked("tau", tau)
+    scale = _checked("C_Ltot", c_ltot) / (_checked("I_slew", i_slew) * tau)
     start = scale * abs(error0) / 2
     if start == 0:
         return np.zeros_like(time)
     return math.copysign(2 / scale, error0) * _asinh_exp(_log_sinh(start) - time / tau)
 
 
-def settling_error_piecewise(time, error0, gm1, i_slew, beta, c_ltot):
+def settling_error_piecewise(time, error0, gm1, i_slew, beta, c_ltot, tau=None):
     """The same phase with a hard switch-over: a ramp at 2 I_slew/C_Ltot until the error is down
-    to the linear range 2 I_slew/(beta gm1), then an exponential with tau. The lecture notes do
+    to the linear range 2 I_slew tau/C_Ltot, then an exponential with tau. The lecture notes do
     not cover slewing either way."""
     time = np.asarray(time, dtype=float)
     if np.any(time < 0) or not np.all(np.isfinite(time)):
         raise ModelError("settling times must be finite and not negative")
     error0 = _checked("initial error", error0, positive=False)
-    tau = time_constant(c_ltot, beta, gm1)
+    tau = time_constant(c_ltot, beta, gm1) if tau is None else _checked("tau", tau)
     rate = 2 * _checked("I_slew", i_slew) / c_ltot
     linear = rate * tau
     size = abs(error0)
@@ -205,15 +250,21 @@ class Parameters:
     alpha_gamma: float
     r_feedback: float
     r_middle: float
+    ota_delay: float
+    c_direct: float
+    c_cmfb_series: float
+    tau_cmfb_series: float
+    c_load_series: float
+    tau_load_series: float
 
     def __post_init__(self):
         for field in dataclasses.fields(self):
             value = getattr(self, field.name)
             if field.name == "temp_c":
                 _checked(field.name, value, positive=False)
-            elif field.name == "c_p":
+            elif field.name in ("c_p", "ota_delay"):
                 if _checked(field.name, value, positive=False) < 0:
-                    raise ModelError("c_p must not be negative")
+                    raise ModelError(f"{field.name} must not be negative")
             else:
                 _checked(field.name, value)
 
@@ -237,8 +288,17 @@ class Parameters:
         return load_capacitance(self.c_load, self.c_cmfb, self.c_out, self.c1, self.c2, self.c_in, self.c_p)
 
     @property
-    def tau(self):
+    def single_pole_tau(self):
         return time_constant(self.c_ltot, self.beta, self.gm1)
+
+    @property
+    def tau(self):
+        """Time constant of the loop at the final output level, where the end of the settling
+        runs. The direct load there is the measured one with the OTA output and the feedback
+        capacitor's share added, as in C_Ltot."""
+        direct = self.c_direct + self.c_out + (1 - self.beta) * self.c2
+        branches = [(self.c_cmfb_series, self.tau_cmfb_series), (self.c_load_series, self.tau_load_series)]
+        return loop_time_constant(direct, branches, self.beta, self.gm1, self.ota_delay)
 
     @property
     def gain(self):
@@ -258,7 +318,7 @@ class Parameters:
         """Differential output of the amplifying phase, from zero at its start, for the input vid."""
         final = self.gain * vid
         law = settling_error_piecewise if piecewise else settling_error
-        return final - law(time, final, self.gm1, self.i_slew, self.beta, self.c_ltot)
+        return final - law(time, final, self.gm1, self.i_slew, self.beta, self.c_ltot, tau=self.tau)
 
     def noise(self):
         return sampled_noise(self.temp_c, self.beta, self.c2, self.c_ltot, self.alpha_gamma)

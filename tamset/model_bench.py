@@ -21,10 +21,14 @@ FULL_SCALE = 1.4
 GAIN = 4.0
 READ_90 = 90e-9
 READ_45 = 45e-9
+# the early read keeps the agreement25 names but sits at 20 ns: ff_cold is within the model's
+# static difference by about 23 ns, after which a halved slewing current no longer shows there
+READ_25 = 20e-9
 OUTPUT_STEP = 0.7
 NOISE_FREQUENCY = 10e6
 GM_FREQUENCY = 1e6
 CAP_FREQUENCY = 10e6
+SERIES_FREQUENCY = 40e6
 TRANSFER_TARGETS = (-0.7, -0.525, -0.35, -0.175, -0.01, 0.0, 0.01, 0.175, 0.35, 0.525, 0.7)
 SWITCH_POINTS = 71
 KIT_NETLIST = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -97,6 +101,15 @@ def settle_deck(header, netlist):
     body, count = re.subn(r"(?m)^(tran\s+\S+\s+)\S+(.*)$", r"\g<1>1.25u\g<2>", body)
     if count != 1:
         raise SimulationError(f"benches/settle.sp has {count} tran lines, expected one")
+    if body.count("\n.control") != 1 or not re.search(r"(?m)^\.param clock_period=", body):
+        raise SimulationError("benches/settle.sp has no single control block or no clock_period")
+
+    # with the deck's 0.5 ns step the crossing of p2, the model's time zero, comes out up to
+    # 0.24 ns early (ss_hot), which moves the transistors' error at 20 ns by 0.05% of full scale.
+    # a source with corners every 10 to 15 ps from 2 to 10 ns after the last clock fall puts the
+    # simulator's points on that edge, and drives nothing.
+    grid = "vgrid grid 0 pulse(0 1 {5.5*clock_period + 2n} 10p 10p 15p 50p 160)\nrgrid grid 0 1meg\n"
+    body = body.replace("\n.control", "\n" + grid + ".control")
     return f'{title}\n.include "{header}"\n.include "{netlist}"\n.include kit_cells.spice\n{body}'
 
 
@@ -159,6 +172,13 @@ def ota_parameters(folder, report):
     gm1 = abs(gm_real)
     c_in = 0.5 * (at(source, "cin_p", CAP_FREQUENCY) + at(source, "cin_n", CAP_FREQUENCY))
 
+    # excess phase at 10 MHz, taken as a delay
+    lag = -math.atan2(math.copysign(1, gm_real) * at(source, "gm_imag", CAP_FREQUENCY),
+                      abs(at(source, "gm_real", CAP_FREQUENCY)))
+    if not 0 <= lag < 0.5:
+        raise MeasurementError(f"the OTA's phase lag at 10 MHz is {lag:.3f} rad, outside 0 to 0.5")
+    delay = lag / (2 * math.pi * CAP_FREQUENCY)
+
     loaded = measure.read_table(folder / "ota_output.dat", ["frequency", "cout_p", "cout_n"])
     c_out = 0.5 * (at(loaded, "cout_p", CAP_FREQUENCY) + at(loaded, "cout_n", CAP_FREQUENCY))
 
@@ -184,7 +204,7 @@ def ota_parameters(folder, report):
     knee = abs(np.interp(edge, sweep["v-sweep"], sweep["current"])) / i_slew
 
     return {"gm1": gm1, "a0": secant(OUTPUT_STEP), "a0_small": small, "i_slew": i_slew, "c_in": c_in,
-            "c_out": c_out, "current_density": current_density, "knee_share": knee,
+            "c_out": c_out, "current_density": current_density, "knee_share": knee, "delay": delay,
             "transfer": np.column_stack([output, input_needed]).tolist()}
 
 
@@ -213,13 +233,62 @@ def capacitances(folder):
             "c_cmfb": 0.5 * (value["cmfb_outp"] + value["cmfb_outn"])}
 
 
+def series_branch(low, high):
+    """Split one load into a direct capacitance and a capacitance behind a series resistance.
+
+    low and high are (angular frequency, capacitance, conductance) at two frequencies. A branch
+    C_s behind R has G/w^2 = C_s tau/(1 + (w tau)^2) with tau = R C_s, so the fall of G/w^2
+    between the two frequencies gives tau. Returns (direct, C_s, tau).
+    """
+    (w_low, c_low, g_low), (w_high, _, g_high) = low, high
+    if g_low <= 0 or g_high <= g_low:
+        raise MeasurementError("a load's conductance is not positive and rising with frequency")
+    k_low, k_high = g_low / w_low ** 2, g_high / w_high ** 2
+    tau_squared = (k_low - k_high) / (k_high * w_high ** 2 - k_low * w_low ** 2)
+    if tau_squared > 0:
+        tau = math.sqrt(tau_squared)
+        stretch = 1 + (w_low * tau) ** 2
+        series = k_low * stretch / tau
+        if series / stretch <= c_low:
+            return c_low - series / stretch, series, tau
+
+    # G/w^2 too flat to resolve tau: the whole load behind one resistance, same to first order
+    return 0.0, c_low, k_low / c_low
+
+
+def output_loads(folder):
+    """Loads on each output at the final output of the step, where the end of the settling runs.
+
+    The switch block's junctions sit on the output directly. The CMFB and the next stage with
+    the test bus are each split into a direct part and a branch behind a series resistance.
+    """
+    names = ["switch_c", "switch_g", "cmfb_c", "cmfb_g", "load_c", "load_g"]
+    table = measure.read_table(folder / "loads.dat", ["frequency", *names])
+
+    def group(name):
+        return [(2 * math.pi * frequency, at(table, f"{name}_c", frequency), at(table, f"{name}_g", frequency))
+                for frequency in (CAP_FREQUENCY, SERIES_FREQUENCY)]
+
+    switch = at(table, "switch_c", CAP_FREQUENCY)
+    if switch <= 0:
+        raise MeasurementError("the switch block's output capacitance is not positive")
+    cmfb_direct, cmfb_series, cmfb_tau = series_branch(*group("cmfb"))
+    load_direct, load_series, load_tau = series_branch(*group("load"))
+    return {"c_direct": switch + cmfb_direct + load_direct, "c_cmfb_series": cmfb_series,
+            "tau_cmfb_series": cmfb_tau, "c_load_series": load_series, "tau_load_series": load_tau}
+
+
 def transistor_step(folder, vdd):
     """Input sampled before the last amplifying phase, and that phase's start, from the settle deck."""
-    table = measure.read_table(folder / "settle.dat", ["time", "vod", "vid", "p1e", "p2"])
+    table = measure.read_table(folder / "settle.dat", ["time", "vod", "vid", "p1e", "p2", "clk"])
     rises = measure.crossings(table["time"], table["p2"], vdd / 2, rising=True)
     if rises.size == 0:
         raise MeasurementError("no amplifying phase in the settling record")
     edge = rises[-1]
+    falls = measure.crossings(table["time"], table["clk"], vdd / 2, rising=False)
+    falls = falls[falls < edge]
+    if falls.size == 0 or not 2.5e-9 < edge - falls[-1] < 9.5e-9:
+        raise MeasurementError("p2 rises outside the fine time grid, 2.5 to 9.5 ns after the clock falls")
     if edge + READ_90 + 5e-9 > table["time"][-1]:
         raise MeasurementError("the settling record ends inside the last amplifying phase")
     samples = measure.crossings(table["time"], table["p1e"], vdd / 2, rising=False)
@@ -227,7 +296,7 @@ def transistor_step(folder, vdd):
     if samples.size == 0:
         raise MeasurementError("no sampling instant before the amplifying phase")
     vid = measure.value_at(table["time"], table["vid"], samples[-1])[0]
-    output = measure.value_at(table["time"], table["vod"], [edge, edge + READ_45, edge + READ_90])
+    output = measure.value_at(table["time"], table["vod"], [edge, edge + READ_25, edge + READ_45, edge + READ_90])
     return vid, output
 
 
@@ -252,8 +321,9 @@ def main():
     ota = ota_parameters(folder, report)
     simulate(folder, "model_switch", from_template("model_switch.sp", header, netlist), ["switch.dat"])
     switches = switch_parameters(folder)
-    simulate(folder, "model_caps", from_template("model_caps.sp", header, netlist), ["caps.dat"])
+    simulate(folder, "model_caps", from_template("model_caps.sp", header, netlist), ["caps.dat", "loads.dat"])
     caps = capacitances(folder)
+    loads = output_loads(folder)
     simulate(folder, "model_settle", settle_deck(header, netlist), ["settle.dat"])
     vid, transistors = transistor_step(folder, vdd)
 
@@ -261,10 +331,10 @@ def main():
         temp_c=temp_c, gm1=ota["gm1"], a0=ota["a0"], i_slew=ota["i_slew"], c_in=ota["c_in"], c_out=ota["c_out"],
         c_load=caps["c_load"], c_cmfb=caps["c_cmfb"], c1=caps["c1"], c2=caps["c2"], c_p=caps["c_p"],
         alpha_gamma=model.alpha_gamma(ota["current_density"], ota["gm1"], temp_c),
-        r_feedback=switches["r_feedback"], r_middle=switches["r_middle"])
+        r_feedback=switches["r_feedback"], r_middle=switches["r_middle"], ota_delay=ota["delay"], **loads)
 
-    # errors against 4.00 x input, 45 and 90 ns into the amplifying phase
-    reads = np.array([READ_45, READ_90])
+    # errors against 4.00 x input, 20 (READ_25), 45 and 90 ns into the amplifying phase
+    reads = np.array([READ_25, READ_45, READ_90])
     target = GAIN * vid
     measured = transistors[1:] - target
     estimate = parameters.output(reads, vid) - target
@@ -275,18 +345,24 @@ def main():
     own = np.abs(parameters.output(reads, vid) - final) / abs(final) * 100
 
     figures = {
-        "agreement_pct": abs(share(estimate[1] - measured[1])),
-        "agreement45_pct": abs(share(estimate[0] - measured[0])),
-        "agreement45_gm1_half_pct": abs(share(gm1_half[0] - measured[0])),
-        "agreement45_slew_half_pct": abs(share(slew_half[0] - measured[0])),
-        "agreement45_piecewise_pct": abs(share(piecewise[0] - measured[0])),
-        "error90_pct": share(estimate[1]),
-        "error45_pct": share(estimate[0]),
-        "transistor_error90_pct": share(measured[1]),
-        "transistor_error45_pct": share(measured[0]),
+        "agreement_pct": abs(share(estimate[2] - measured[2])),
+        "agreement45_pct": abs(share(estimate[1] - measured[1])),
+        "agreement45_gm1_half_pct": abs(share(gm1_half[1] - measured[1])),
+        "agreement45_slew_half_pct": abs(share(slew_half[1] - measured[1])),
+        "agreement45_piecewise_pct": abs(share(piecewise[1] - measured[1])),
+        "agreement25_pct": abs(share(estimate[0] - measured[0])),
+        "agreement25_gm1_half_pct": abs(share(gm1_half[0] - measured[0])),
+        "agreement25_slew_half_pct": abs(share(slew_half[0] - measured[0])),
+        "agreement25_piecewise_pct": abs(share(piecewise[0] - measured[0])),
+        "error90_pct": share(estimate[2]),
+        "error45_pct": share(estimate[1]),
+        "error25_pct": share(estimate[0]),
+        "transistor_error90_pct": share(measured[2]),
+        "transistor_error45_pct": share(measured[1]),
+        "transistor_error25_pct": share(measured[0]),
         "transistor_start_mv": 1e3 * transistors[0],
-        "settle90_pct": own[1],
-        "settle45_pct": own[0],
+        "settle90_pct": own[2],
+        "settle45_pct": own[1],
         "noise_uv": 1e6 * math.sqrt(parameters.noise()),
         "gm1_ms": 1e3 * parameters.gm1,
         "a0": parameters.a0,
@@ -305,6 +381,13 @@ def main():
         "beta": parameters.beta,
         "gain": parameters.gain,
         "tau_ns": 1e9 * parameters.tau,
+        "single_pole_tau_ns": 1e9 * parameters.single_pole_tau,
+        "ota_delay_ns": 1e9 * parameters.ota_delay,
+        "c_direct_pf": 1e12 * parameters.c_direct,
+        "c_cmfb_series_pf": 1e12 * parameters.c_cmfb_series,
+        "tau_cmfb_series_ns": 1e9 * parameters.tau_cmfb_series,
+        "c_load_series_pf": 1e12 * parameters.c_load_series,
+        "tau_load_series_ns": 1e9 * parameters.tau_load_series,
         "alpha_gamma": parameters.alpha_gamma,
         "r_feedback_ohm": parameters.r_feedback,
         "r_middle_ohm": parameters.r_middle,
@@ -319,7 +402,8 @@ def main():
     (folder / "model_parameters.json").write_text(json.dumps(record, indent=1) + "\n")
 
     print(f"input {vid:+.5f} V, transistors {transistors[0]:+.5f} V at the start of the amplifying phase")
-    print("model: tanh slewing law, parameters from the OTA, switch and capacitor decks at this corner")
+    print("model: tanh slewing law on the loop's time constant, parameters from the OTA, switch and capacitor "
+          "decks at this corner")
     for name, value in figures.items():
         if not math.isfinite(value):
             raise MeasurementError(f"{name} is not finite")

@@ -9,10 +9,12 @@ from tamset.model import ModelError
 
 FULL_SCALE = 1.4
 
-# printed by the model bench at tt (signoff sim signoff/tamset.toml model --corner tt)
-TYPICAL = {"temp_c": 27.0, "gm1": 1.5539e-3, "a0": 2392.5, "i_slew": 98.17e-6, "c_in": 0.2536e-12,
-           "c_out": 0.1072e-12, "c_load": 1.4721e-12, "c_cmfb": 0.3401e-12, "c1": 1.5666e-12,
-           "c2": 0.5224e-12, "c_p": 0.0375e-12, "alpha_gamma": 4.694, "r_feedback": 166.9, "r_middle": 166.9}
+# printed by the model bench at tt, OTA on its schematic
+TYPICAL = {"temp_c": 27.0, "gm1": 2.663e-3, "a0": 2413.3, "i_slew": 167.51e-6, "c_in": 0.41438e-12,
+           "c_out": 0.18138e-12, "c_load": 1.3943e-12, "c_cmfb": 0.34011e-12, "c1": 1.5666e-12,
+           "c2": 0.52235e-12, "c_p": 0.062524e-12, "alpha_gamma": 4.6766, "r_feedback": 259.44, "r_middle": 166.86,
+           "ota_delay": 0.4639e-9, "c_direct": 0.77093e-12, "c_cmfb_series": 0.21842e-12,
+           "tau_cmfb_series": 1.5555e-9, "c_load_series": 0.67694e-12, "tau_load_series": 0.32081e-9}
 
 # bound of the model_agreement_45ns row, % of full scale
 BOUND_45NS = 0.04
@@ -54,12 +56,66 @@ def test_slew_limited_step_follows_ramp():
     assert smooth[1] / smooth[0] == pytest.approx(np.exp(-5), rel=1e-3)
 
 
+def test_given_time_constant_keeps_the_ramp():
+    gm1, beta, c_ltot, i_slew = 1.5e-3, 0.22, 2e-12, 100e-6
+    rate = 2 * i_slew / c_ltot
+    slower = 1.1 * model.time_constant(c_ltot, beta, gm1)
+
+    # far above the linear range the ramp is 2 I_slew/C_Ltot whatever the time constant
+    ramp = np.array([0.0, 10e-9, 20e-9])
+    error = model.settling_error(ramp, 8.0, gm1, i_slew, beta, c_ltot, tau=slower)
+    assert error == pytest.approx(8.0 - rate * ramp, rel=1e-6)
+
+    # well inside it the error decays with the given time constant
+    late = np.array([150e-9, 160e-9])
+    tail = model.settling_error(late, 8.0, gm1, i_slew, beta, c_ltot, tau=slower)
+    assert tail[1] / tail[0] == pytest.approx(math.exp(-10e-9 / slower), rel=1e-6)
+    hard = model.settling_error_piecewise(late, 8.0, gm1, i_slew, beta, c_ltot, tau=slower)
+    assert hard[1] / hard[0] == pytest.approx(math.exp(-10e-9 / slower), rel=1e-9)
+
+
 def test_stage_output_starts_at_zero_and_ends_at_closed_loop_gain():
     parameters = model.Parameters(**TYPICAL)
     output = parameters.output(np.array([0.0, 1e-6]), 0.175)
     assert output[0] == pytest.approx(0.0, abs=1e-12)
     assert output[1] == pytest.approx(parameters.gain * 0.175, rel=1e-12)
     assert parameters.output(np.array([1e-6]), -0.175)[0] == pytest.approx(-parameters.gain * 0.175, rel=1e-12)
+
+
+# loop time constant
+
+def test_loop_time_constant_without_delay_or_branches_is_single_pole():
+    assert model.loop_time_constant(2e-12, [], 0.2, 1.5e-3, 0.0) == pytest.approx(6.6667e-9, rel=1e-6)
+
+
+def test_delay_speeds_the_loop_by_lambert_w():
+    # s C + beta gm1 exp(-s t_d) = 0 gives s t_d = W(-beta gm1 t_d/C), and W(-0.1) = -0.1118326
+    tau = model.loop_time_constant(2e-12, [], 0.2, 2.5e-3, 0.4e-9)
+    assert tau == pytest.approx(3.576776e-9, rel=1e-6)
+    assert tau < model.time_constant(2e-12, 0.2, 2.5e-3) - 0.4e-9
+
+
+def test_branch_behind_a_resistance_slows_the_loop():
+    # (s Ca + beta gm1)(1 + s tau_b) + s Cb = 0 with Ca 2.2 pF, Cb 0.25 pF, tau_b 2.5 ns and a
+    # single-pole tau of 4 ns has its slow root at -1/4.50814 ns
+    tau = model.loop_time_constant(2.2e-12, [(0.25e-12, 2.5e-9)], 0.25, 2.45e-3, 0.0)
+    assert tau == pytest.approx(4.508137e-9, rel=1e-6)
+
+    # a short branch only adds its first-order share, tau_b Cb/C
+    short = model.loop_time_constant(2.2e-12, [(0.25e-12, 0.05e-9)], 0.25, 2.45e-3, 0.0)
+    assert short - 4e-9 == pytest.approx(0.05e-9 * 0.25 / 2.45, rel=0.05)
+
+
+def test_typical_loop_time_constant():
+    parameters = model.Parameters(**TYPICAL)
+    assert parameters.single_pole_tau == pytest.approx(4.3013e-9, rel=1e-3)
+    assert parameters.tau == pytest.approx(4.0436e-9, rel=1e-3)
+
+
+def test_loop_with_too_long_a_delay_fails():
+    # beta gm1 t_d/C above 1/e leaves no real root
+    with pytest.raises(ModelError):
+        model.loop_time_constant(2e-12, [], 0.2, 2.5e-3, 4e-9)
 
 
 # finite gain
@@ -108,15 +164,25 @@ def test_alpha_gamma_from_output_noise_current():
     assert model.alpha_gamma(density * math.sqrt(2), gm1, temp_c) == pytest.approx(9.4, rel=1e-9)
 
 
-# sensitivity of the 45 ns figure
+# sensitivity of the 45 ns and early figures
 
-def test_halved_gm1_or_slewing_current_moves_45ns_figure_past_bound():
+def test_halved_gm1_moves_45ns_figure_past_bound():
     parameters = model.Parameters(**TYPICAL)
-    at_45 = np.array([45e-9])
+    at_45 = np.array([model_bench.READ_45])
     nominal = parameters.output(at_45, 0.175)[0]
-    for change in ({"gm1": TYPICAL["gm1"] / 2}, {"i_slew": TYPICAL["i_slew"] / 2}):
-        moved = parameters.replaced(**change).output(at_45, 0.175)[0]
-        assert 100 * abs(moved - nominal) / FULL_SCALE > 1.5 * BOUND_45NS
+    moved = parameters.replaced(gm1=TYPICAL["gm1"] / 2).output(at_45, 0.175)[0]
+    assert 100 * abs(moved - nominal) / FULL_SCALE > 1.5 * BOUND_45NS
+
+
+def test_halved_slewing_current_shows_at_early_read_only():
+    parameters = model.Parameters(**TYPICAL)
+    reads = np.array([model_bench.READ_25, model_bench.READ_45])
+    nominal = parameters.output(reads, 0.175)
+    slow = parameters.replaced(i_slew=TYPICAL["i_slew"] / 2).output(reads, 0.175)
+    moved = 100 * np.abs(slow - nominal) / FULL_SCALE
+    assert model_bench.READ_25 == pytest.approx(20e-9)
+    assert moved[0] > 0.3
+    assert moved[1] < 0.01
 
 
 # inputs that must fail
@@ -146,24 +212,32 @@ def test_garbled_arguments_fail():
 
 # the bench's reading of the settling record
 
-def settling_record(path, vid=0.175, tau=6e-9, vdd=1.8):
+def settling_record(path, vid=0.175, tau=6e-9, vdd=1.8, clock_lead=4e-9):
     time = np.arange(12500) * 0.1e-9
     edge = time[11000]
     # phases as 1 ns ramps, p2 through half the supply exactly at the edge
     p2 = vdd * np.clip((time - edge) / 1e-9 + 0.5, 0.0, 1.0)
     p1e = vdd * np.clip((edge - 3e-9 - time) / 1e-9 + 0.5, 0.0, 1.0)
+    clk = vdd * np.clip((edge - clock_lead - time) / 0.2e-9 + 0.5, 0.0, 1.0)
     vod = np.where(time > edge, 4 * vid * (1 - np.exp(-(time - edge) / tau)), 0.0)
     inputs = np.full_like(time, vid)
-    rows = "\n".join(" ".join(f"{value:.12e}" for value in row) for row in zip(time, vod, inputs, p1e, p2))
-    path.write_text("time vod vid p1e p2\n" + rows + "\n")
+    rows = "\n".join(" ".join(f"{value:.12e}" for value in row) for row in zip(time, vod, inputs, p1e, p2, clk))
+    path.write_text("time vod vid p1e p2 clk\n" + rows + "\n")
 
 
 def test_bench_reads_transistor_step(tmp_path):
     settling_record(tmp_path / "settle.dat")
     vid, output = model_bench.transistor_step(tmp_path, 1.8)
     assert vid == pytest.approx(0.175)
-    expected = 0.7 * (1 - np.exp(-np.array([0.0, 45e-9, 90e-9]) / 6e-9))
+    expected = 0.7 * (1 - np.exp(-np.array([0.0, 20e-9, 45e-9, 90e-9]) / 6e-9))
     assert output == pytest.approx(expected, abs=1e-6)
+    assert output[1] == pytest.approx(0.67503, abs=1e-5)
+
+
+def test_bench_fails_when_p2_misses_the_fine_grid(tmp_path):
+    settling_record(tmp_path / "settle.dat", clock_lead=12e-9)
+    with pytest.raises(MeasurementError):
+        model_bench.transistor_step(tmp_path, 1.8)
 
 
 def test_bench_fails_on_short_or_missing_record(tmp_path):
@@ -210,3 +284,51 @@ def test_bench_settling_deck_keeps_the_stage_bench():
     assert len([line for line in deck.splitlines() if line.startswith("tran ")]) == 1
     assert "tran 0.1n 1.25u 0 0.5n" in deck
     assert "$ROOT" not in deck and "wrdata settle.dat" in deck
+    grid = deck.index("vgrid grid 0 pulse(0 1 {5.5*clock_period + 2n} 10p 10p 15p 50p 160)")
+    assert grid < deck.index("\n.control")
+
+
+# the bench's split of the output loads
+
+def branch_admittance(direct, series, tau, frequency):
+    w = 2 * math.pi * frequency
+    admittance = 1j * w * direct + 1j * w * series / (1 + 1j * w * tau)
+    return w, admittance.imag / w, admittance.real
+
+
+def test_series_branch_recovers_a_known_load():
+    low, high = (branch_admittance(0.1e-12, 0.25e-12, 2.5e-9, f) for f in (10e6, 40e6))
+    direct, series, tau = model_bench.series_branch(low, high)
+    assert (direct, series, tau) == pytest.approx((0.1e-12, 0.25e-12, 2.5e-9), rel=1e-9)
+
+
+def test_series_branch_takes_a_flat_load_whole():
+    # equal G/w^2 at both frequencies: the whole load behind one resistance, tau = G/(w^2 C)
+    w_low, w_high = 2 * math.pi * 10e6, 2 * math.pi * 40e6
+    direct, series, tau = model_bench.series_branch((w_low, 1e-12, 1e-22 * w_low ** 2),
+                                                    (w_high, 1e-12, 1e-22 * w_high ** 2))
+    assert (direct, series, tau) == pytest.approx((0.0, 1e-12, 0.1e-9), rel=1e-9)
+
+
+def test_series_branch_fails_on_falling_conductance():
+    w_low, w_high = 2 * math.pi * 10e6, 2 * math.pi * 40e6
+    with pytest.raises(MeasurementError):
+        model_bench.series_branch((w_low, 1e-12, 2e-6), (w_high, 1e-12, 1e-6))
+
+
+def test_bench_output_loads_of_known_groups(tmp_path):
+    rows = []
+    for frequency in (10e6, 20e6, 30e6, 40e6):
+        _, switch_c, switch_g = branch_admittance(0.26e-12, 1e-18, 1e-15, frequency)
+        _, cmfb_c, cmfb_g = branch_admittance(0.1e-12, 0.25e-12, 2.5e-9, frequency)
+        _, load_c, load_g = branch_admittance(0.4e-12, 0.7e-12, 0.3e-9, frequency)
+        rows.append(f"{frequency:.6e} {switch_c:.12e} {switch_g:.12e} {cmfb_c:.12e} {cmfb_g:.12e} {load_c:.12e} {load_g:.12e}")
+    names = "frequency switch_c switch_g cmfb_c cmfb_g load_c load_g"
+    (tmp_path / "loads.dat").write_text(names + "\n" + "\n".join(rows) + "\n")
+    loads = model_bench.output_loads(tmp_path)
+    assert loads["c_direct"] == pytest.approx(0.76e-12, rel=1e-6)
+    assert (loads["c_cmfb_series"], loads["tau_cmfb_series"]) == pytest.approx((0.25e-12, 2.5e-9), rel=1e-6)
+    assert (loads["c_load_series"], loads["tau_load_series"]) == pytest.approx((0.7e-12, 0.3e-9), rel=1e-6)
+    (tmp_path / "loads.dat").write_text(names + "\n" + rows[0] + "\n")
+    with pytest.raises(MeasurementError):
+        model_bench.output_loads(tmp_path)
