@@ -141,7 +141,7 @@ was tried first. It assumes the whole slewing current at the edge of the linear 
 the OTA delivers 0.78 to 0.79 of it (knee_share of the bench, from the OTA's DC current at a
 differential input of 2 I_slew/gm1; the tanh law gives 0.76). At 20 ns it differs from the
 transistors by 0.040 to 0.189% of full scale, against 0.017 to 0.043% for the tanh law. The
-bench still prints that law's figures (agreement25_piecewise_pct, agreement45_piecewise_pct).
+bench still prints that law's figures (agreement20_piecewise_pct, agreement45_piecewise_pct).
 
 The tanh law keeps the ramp at 2 I_slew/C_Ltot and takes its transconductance from tau. The
 other choice, gm1 in the tanh and time scaled to tau, also scales the ramp, and gives 0.023 to
@@ -338,8 +338,8 @@ Both sides read the error of the differential output against 4.00 times the samp
 20, 45 and 90 ns into the amplifying phase (from p2 rising through half the supply), as a
 share of the 1.4 V differential full scale. The row model_agreement (locked, at most 0.05%)
 reads the 90 ns difference and the row model_agreement_45ns (the project's, at most 0.04%) the
-45 ns one. The bench prints the 20 ns figures as agreement25_pct, agreement25_gm1_half_pct and
-agreement25_slew_half_pct. The figures are from the same runs as the parameters:
+45 ns one. The bench prints the 20 ns figures as agreement20_pct, agreement20_gm1_half_pct and
+agreement20_slew_half_pct. The figures are from the same runs as the parameters:
 
 .. list-table::
    :header-rows: 1
@@ -384,7 +384,7 @@ agreement25_slew_half_pct. The figures are from the same runs as the parameters:
      - -1.6876 / -1.6599
      - -0.6398 / -0.5973
      - -0.2201 / -0.2369
-   * - difference at 20 ns (agreement25_pct)
+   * - difference at 20 ns (agreement20_pct)
      - 0.0208
      - 0.0277
      - 0.0425

@@ -21,9 +21,9 @@ FULL_SCALE = 1.4
 GAIN = 4.0
 READ_90 = 90e-9
 READ_45 = 45e-9
-# the early read keeps the agreement25 names but sits at 20 ns: ff_cold is within the model's
-# static difference by about 23 ns, after which a halved slewing current no longer shows there
-READ_25 = 20e-9
+# ff_cold is within the model's static difference by about 23 ns, after which a halved
+# slewing current no longer shows there, so the early read is at 20 ns
+READ_20 = 20e-9
 OUTPUT_STEP = 0.7
 NOISE_FREQUENCY = 10e6
 GM_FREQUENCY = 1e6
@@ -296,7 +296,7 @@ def transistor_step(folder, vdd):
     if samples.size == 0:
         raise MeasurementError("no sampling instant before the amplifying phase")
     vid = measure.value_at(table["time"], table["vid"], samples[-1])[0]
-    output = measure.value_at(table["time"], table["vod"], [edge, edge + READ_25, edge + READ_45, edge + READ_90])
+    output = measure.value_at(table["time"], table["vod"], [edge, edge + READ_20, edge + READ_45, edge + READ_90])
     return vid, output
 
 
@@ -333,8 +333,8 @@ def main():
         alpha_gamma=model.alpha_gamma(ota["current_density"], ota["gm1"], temp_c),
         r_feedback=switches["r_feedback"], r_middle=switches["r_middle"], ota_delay=ota["delay"], **loads)
 
-    # errors against 4.00 x input, 20 (READ_25), 45 and 90 ns into the amplifying phase
-    reads = np.array([READ_25, READ_45, READ_90])
+    # errors against 4.00 x input, 20, 45 and 90 ns into the amplifying phase
+    reads = np.array([READ_20, READ_45, READ_90])
     target = GAIN * vid
     measured = transistors[1:] - target
     estimate = parameters.output(reads, vid) - target
@@ -350,10 +350,10 @@ def main():
         "agreement45_gm1_half_pct": abs(share(gm1_half[1] - measured[1])),
         "agreement45_slew_half_pct": abs(share(slew_half[1] - measured[1])),
         "agreement45_piecewise_pct": abs(share(piecewise[1] - measured[1])),
-        "agreement25_pct": abs(share(estimate[0] - measured[0])),
-        "agreement25_gm1_half_pct": abs(share(gm1_half[0] - measured[0])),
-        "agreement25_slew_half_pct": abs(share(slew_half[0] - measured[0])),
-        "agreement25_piecewise_pct": abs(share(piecewise[0] - measured[0])),
+        "agreement20_pct": abs(share(estimate[0] - measured[0])),
+        "agreement20_gm1_half_pct": abs(share(gm1_half[0] - measured[0])),
+        "agreement20_slew_half_pct": abs(share(slew_half[0] - measured[0])),
+        "agreement20_piecewise_pct": abs(share(piecewise[0] - measured[0])),
         "error90_pct": share(estimate[2]),
         "error45_pct": share(estimate[1]),
         "error25_pct": share(estimate[0]),

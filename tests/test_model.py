@@ -176,11 +176,11 @@ def test_halved_gm1_moves_45ns_figure_past_bound():
 
 def test_halved_slewing_current_shows_at_early_read_only():
     parameters = model.Parameters(**TYPICAL)
-    reads = np.array([model_bench.READ_25, model_bench.READ_45])
+    reads = np.array([model_bench.READ_20, model_bench.READ_45])
     nominal = parameters.output(reads, 0.175)
     slow = parameters.replaced(i_slew=TYPICAL["i_slew"] / 2).output(reads, 0.175)
     moved = 100 * np.abs(slow - nominal) / FULL_SCALE
-    assert model_bench.READ_25 == pytest.approx(20e-9)
+    assert model_bench.READ_20 == pytest.approx(20e-9)
     assert moved[0] > 0.3
     assert moved[1] < 0.01
 
