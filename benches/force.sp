@@ -5,10 +5,14 @@ tamset force mode, tester-forced levels of both signs read back on the test bus
 .include $ROOT/benches/loads.inc
 .param cmc_start=0.713
 .param vforce=0.15
+* the post step takes the period from the line the deck prints; this deck's fixed times are for 200 ns
+.param clock_period=200n
 
 xdut vdd 0 vip vin vop von vcm iref clk rst_n test_en test_sel1 test_sel0 atp atn tamset
 
-vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n 99.8n 200n)
+vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n {clock_period/2 - 0.2n} {clock_period})
+vperiod period 0 dc {clock_period}
+rperiod period 0 1meg
 vrst rst_s 0 pwl(0 0 50n 0 51n {vdd})
 vsel1 sel1_s 0 0
 vsel0 sel0_s 0 {vdd}
@@ -36,6 +40,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(vop) v(von) v(atp) v(atn) v(xdut.sense) v(xdut.p2) v(relay) v(clk) i(vdd)
+let period = @vperiod[dc]
+let period_ns = 1e9*period
+echo "clock_period_ns = $&period_ns"
 tran 0.1n 8u 0 1n
 let vod = v(vop) - v(von)
 let voc = (v(vop) + v(von))/2

@@ -4,10 +4,14 @@ tamset closed-loop gain at the sampling instant
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/loads.inc
 .param cmc_start=0.713
+* the post step takes the period from the line the deck prints; this deck's fixed times are for 200 ns
+.param clock_period=200n
 
 xdut vdd 0 vip vin vop von vcm iref clk rst_n test_en test_sel1 test_sel0 atp atn tamset
 
-vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n 99.8n 200n)
+vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n {clock_period/2 - 0.2n} {clock_period})
+vperiod period 0 dc {clock_period}
+rperiod period 0 1meg
 vrst rst_s 0 pwl(0 0 50n 0 51n {vdd})
 vten ten_s 0 0
 vsel1 sel1_s 0 0
@@ -26,6 +30,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(vop) v(von) v(vip_s) v(vin_s) v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(clk)
+let period = @vperiod[dc]
+let period_ns = 1e9*period
+echo "clock_period_ns = $&period_ns"
 tran 0.1n 2.05u 0 1n
 let vod = v(vop) - v(von)
 let vid = v(vip_s) - v(vin_s)

@@ -10,10 +10,12 @@ tamset sampled output noise, two-phase estimate from .noise with the phases held
 vnoise_ref noise_ref 0 dc 0 ac 1
 rnoise_ref noise_ref 0 1k
 
-* charge left on the top plates when p1e opens, referred to the output through C2
-* cin is the OTA input capacitance of the plan's budget
-.param c1=1.5p c2=0.5p cin=0.27p
-bcharge q1 0 v = (c1*(v(tp) - v(b1p)) + c2*(v(tp) - v(b2p)) + cin*v(tp) - c1*(v(tn) - v(b1n)) - c2*(v(tn) - v(b2n)) - cin*v(tn))/c2
+* charge left on the top plates when p1e opens, referred to the output through C2, with the OTA
+* input capacitance in pF on cin_value: zero until the control block sets it from the .ac point of the
+* held phase 1
+.param c1=1.5p c2=0.5p
+vcin cin_value 0 dc 0
+bcharge q1 0 v = (c1*(v(tp) - v(b1p)) + c2*(v(tp) - v(b2p)) + 1e-12*v(cin_value)*v(tp) - c1*(v(tn) - v(b1n)) - c2*(v(tn) - v(b2n)) - 1e-12*v(cin_value)*v(tn))/c2
 
 .control
 set num_threads=1
@@ -36,6 +38,17 @@ foreach phase 2 1
   if $phase = 2
     noise v(vop, von) vnoise_ref dec 20 1k 10g
   else
+    * OTA input capacitance at the held point, each input to a differential drive: the loop
+    * probes in series with the OTA inputs driven at 10 MHz, the current into each input minus
+    * that of its probe, over the voltage at the OTA side of the probes; the probes back to zero
+    alter vprobe_p acmag = 0.5
+    alter vprobe_n acmag = -0.5
+    ac lin 1 10meg 10meg
+    let cin_pf = 1e12*imag((i(vprobe_n) - i(vprobe_p))/(v(tp_ota) - v(tn_ota)))/(2*pi*real(frequency))
+    echo "cin_pf = $&cin_pf"
+    alter vprobe_p acmag = 0
+    alter vprobe_n acmag = 0
+    alter vcin dc = cin_pf
     noise v(q1) vnoise_ref dec 20 1k 10g
   end
   setplot previous

@@ -2,6 +2,8 @@ tamset start-up from a supply ramp
 .include $ROOT/netlist/tamset.spice
 .include $ROOT/build/tamset_logic.spice
 .include $ROOT/benches/loads.inc
+* the post step takes the period from the line the deck prints; this deck's fixed times are for 200 ns
+.param clock_period=200n
 
 * supplies ramp from zero in 1 us, with the clock already running
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -14,7 +16,9 @@ cref iref 0 1p
 rclk clk_s clk 100
 rinp vcm vip 100
 rinn vcm vin 100
-vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n 99.8n 200n)
+vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n {clock_period/2 - 0.2n} {clock_period})
+vperiod period 0 dc {clock_period}
+rperiod period 0 1meg
 vrst rst_n 0 pwl(0 0 1u 0 1.001u {vdd})
 vten test_en 0 0
 vsel1 test_sel1 0 0
@@ -32,6 +36,9 @@ save v(vop) v(von) v(vcm) v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(clk) i(vdd)
 * Gear integration: the trapezoidal rule rings from step to step and lets the output common mode
 * wander by about 1 mV from period to period, the size of the settled criterion
 option method=gear
+let period = @vperiod[dc]
+let period_ns = 1e9*period
+echo "clock_period_ns = $&period_ns"
 tran 0.1n 12u 0 2n
 let voc = (v(vop) + v(von))/2
 let vcm = v(vcm)

@@ -26,10 +26,11 @@ def run_supply(table_path):
 
 
 def stage(table_path, output, label):
-    table = measure.read_table(table_path, ["time", "vod", "vid", "p1", "p1e", "p2"])
+    table = measure.read_table(table_path, ["time", "vod", "vid", "p1", "p1e", "p2", "clk"])
     vdd = run_supply(table_path)
+    period = post.clock_period(Path(table_path).parent, table, vdd)
     edges = post.phase_edges(table, vdd)
-    _, read, vid, vod = post.end_of_phase2_samples(table, edges, 800e-9, 3200e-9)
+    _, read, vid, vod = post.end_of_phase2_samples(table, edges, 4 * period, 16 * period)
     figure, (wave, error) = plt.subplots(2, 1, figsize=(7, 5.5), height_ratios=[2, 1])
     wave.plot(table["time"] * 1e6, table["vod"], lw=0.8, label="vop - von")
     wave.plot(table["time"] * 1e6, 4 * table["vid"], lw=0.8, ls="--", label="4.00 x (vip - vin)")
@@ -69,19 +70,22 @@ def settle(table_path, output, label):
 
 
 def sfdr(table_path, output, label):
-    table = measure.read_table(table_path, ["time", "vod", "vid", "p1", "p1e", "p2"])
+    table = measure.read_table(table_path, ["time", "vod", "vid", "p1", "p1e", "p2", "clk"])
     vdd = run_supply(table_path)
+    folder = Path(table_path).parent
+    period = post.clock_period(folder, table, vdd)
+    signal_bin = post.tone_bin(folder)
     edges = post.phase_edges(table, vdd)
     start = post.SFDR_RECORD_START
-    _, _, _, vod = post.end_of_phase2_samples(table, edges, start, start + 25.6e-6)
+    _, _, _, vod = post.end_of_phase2_samples(table, edges, start, start + post.SFDR_SAMPLES * period)
     spectrum = measure.spectrum_db(vod)
     spectrum -= spectrum.max()
     figure, axis = plt.subplots(figsize=(7, 3.5))
-    axis.stem(np.arange(spectrum.size) * 5e6 / vod.size / 1e6, spectrum, bottom=-140, markerfmt=" ")
+    axis.stem(np.arange(spectrum.size) / period / vod.size / 1e6, spectrum, bottom=-140, markerfmt=" ")
     axis.set_ylim(-140, 5)
     axis.set_xlabel("frequency, MHz")
     axis.set_ylabel("dBc")
-    axis.set_title(f"{label}, SFDR {measure.sfdr_db(vod, 13):.1f} dB", fontsize=9)
+    axis.set_title(f"{label}, SFDR {measure.sfdr_db(vod, signal_bin):.1f} dB", fontsize=9)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output, dpi=90)

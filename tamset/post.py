@@ -4,6 +4,7 @@ Run from the project root after a deck, as `python3 -m tamset.post BENCH`; the d
 written its tables into $SIGNOFF_DIR.
 """
 
+import math
 import os
 import re
 import sys
@@ -17,7 +18,12 @@ from tamset.measure import MeasurementError
 FULL_SCALE = 1.4
 GAIN = 4.0
 SFDR_RECORD_START = 4e-6
-CLOCK_PERIOD = 200e-9
+SFDR_SAMPLES = 128
+# the offset, force, startup, gain and hold decks keep the fixed times in ns that they were written
+# with for this period, so their post steps fail at any other printed period
+FIXED_TIMES_PERIOD = 200e-9
+# the spacing of the clk rising edges may differ from the printed period by this share of it
+PERIOD_TOLERANCE = 1e-3
 
 
 def run_folder():
@@ -48,6 +54,53 @@ def transient_cpu_seconds(folder):
     if not times:
         raise MeasurementError(f"{log}: no transient analysis time")
     return sum(float(time) for time in times)
+
+
+def printed_value(folder, name):
+    """The number that the deck printed on its one `name = N` line of run.log."""
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasurementError(f"{log}: no simulator log")
+    found = re.findall(rf"^{re.escape(name)} = (.*?)[ \t]*$", log.read_text(), flags=re.M)
+    if len(found) != 1:
+        raise MeasurementError(f"{log}: {len(found)} {name} lines, expected one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasurementError(f"{log}: {name} = {found[0]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{log}: {name} = {found[0]} is not finite")
+    return value
+
+
+def clock_period(folder, table, vdd):
+    """Clock period in seconds, as the deck printed it on its clock_period_ns line.
+
+    The record's clk must agree: every spacing of its rising edges equals the printed period.
+    """
+    period = printed_value(folder, "clock_period_ns") * 1e-9
+    if period <= 0:
+        raise MeasurementError(f"printed clock period {period * 1e9:g} ns is not positive")
+    if "clk" not in table:
+        raise MeasurementError("the record has no clk column to check the printed period against")
+    rises = measure.crossings(table["time"], table["clk"], vdd / 2, rising=True)
+    if rises.size < 2:
+        raise MeasurementError(f"{rises.size} clk rising edges in the record, too few to check the period")
+    spacing = np.diff(rises)
+    worst = spacing[np.argmax(np.abs(spacing - period))]
+    if abs(worst - period) > PERIOD_TOLERANCE * period:
+        raise MeasurementError(f"clk rising edges {worst * 1e9:.4g} ns apart, "
+                               f"the deck printed a period of {period * 1e9:.4g} ns")
+    return period
+
+
+def fixed_times_period(folder, table, vdd, bench):
+    """Clock period of a deck whose fixed times hold for FIXED_TIMES_PERIOD alone."""
+    period = clock_period(folder, table, vdd)
+    if abs(period - FIXED_TIMES_PERIOD) > PERIOD_TOLERANCE * FIXED_TIMES_PERIOD:
+        raise MeasurementError(f"the {bench} deck's fixed times are for a clock period of "
+                               f"{FIXED_TIMES_PERIOD * 1e9:g} ns, it printed {period * 1e9:.4g} ns")
+    return period
 
 
 def phase_edges(table, vdd):
@@ -131,8 +184,11 @@ def output_valid(table, edges, vdd):
 def stage():
     folder = run_folder()
     table = measure.read_table(folder / "stage.dat", ["time", "vod", "vid", "p1", "p1e", "p2", "clk", "ns", "nsb"])
-    edges = phase_edges(table, supply())
-    _, _, vid, vod = end_of_phase2_samples(table, edges, 800e-9, 3200e-9)
+    vdd = supply()
+    period = clock_period(folder, table, vdd)
+    edges = phase_edges(table, vdd)
+    # twelve levels after a pre-roll of four periods
+    _, _, vid, vod = end_of_phase2_samples(table, edges, 4 * period, 16 * period)
     if vid.size != 12:
         raise MeasurementError(f"{vid.size} samples in the record, expected 12")
     error = np.abs(vod - GAIN * vid) / FULL_SCALE * 100
@@ -140,29 +196,56 @@ def stage():
         print(f"sample {number}: vid {vin:+.5f} V  vod {vout:+.5f} V")
     emit("error_pct", error.max())
     clock_figures(edges)
-    output_valid(table, edges, supply())
+    output_valid(table, edges, vdd)
     emit("cpu_s_per_us", transient_cpu_seconds(folder) / (table["time"][-1] * 1e6))
+
+
+def clk_read_of_held_phase(table, vdd, period, edge):
+    """Where clk would rise at the end of the held amplifying phase that starts at edge.
+
+    The deck holds clk low after its last falling edge, so the instant is that edge plus half
+    the period. It must fall after p2 rose and inside the record.
+    """
+    falls = measure.crossings(table["time"], table["clk"], vdd / 2, rising=False)
+    if falls.size == 0:
+        raise MeasurementError("no clk falling edge in the record")
+    if edge < falls[-1]:
+        raise MeasurementError("p2 rose before the last clk fall, so the held amplifying phase is missing")
+    read = falls[-1] + period / 2
+    if read <= edge:
+        raise MeasurementError("clk would rise before p2 rose")
+    if read >= table["time"][-1]:
+        raise MeasurementError("the record ends before clk would rise")
+    return read
 
 
 def settle():
     folder = run_folder()
     table = measure.read_table(folder / "settle.dat", ["time", "vod", "vid", "p1", "p1e", "p2", "clk"])
-    edges = phase_edges(table, supply())
+    vdd = supply()
+    period = clock_period(folder, table, vdd)
+    edges = phase_edges(table, vdd)
     if edges["p2_rise"].size == 0:
         raise MeasurementError("no amplifying phase in the record")
     edge = edges["p2_rise"][-1]
     final = measure.value_at(table["time"], table["vod"], table["time"][-1])[0]
-    _, _, _, before = end_of_phase2_samples(table, edges, 0.0, edge - 150e-9)
+    # the output of the last whole amplifying phase before the held one
+    _, _, _, before = end_of_phase2_samples(table, edges, 0.0, edge - 0.75 * period)
+    read = clk_read_of_held_phase(table, vdd, period, edge)
     print(f"amplifying phase from {edge * 1e9:.2f} ns, previous sample {before[-1]:+.5f} V, final {final:+.5f} V")
     emit("step_v", final - before[-1])
     emit("error_pct", measure.settling_error_pct(table["time"], table["vod"], edge, 90e-9, final))
     emit("error45_pct", measure.settling_error_pct(table["time"], table["vod"], edge, 45e-9, final))
+    emit("amplifying_ns", (read - edge) * 1e9)
+    emit("error_clk_pct", measure.settling_error_pct(table["time"], table["vod"], edge, read - edge, final))
 
 
 def gain():
     folder = run_folder()
     table = measure.read_table(folder / "gain.dat", ["time", "vod", "vid", "p1", "p1e", "p2", "clk"])
-    edges = phase_edges(table, supply())
+    vdd = supply()
+    fixed_times_period(folder, table, vdd, "gain")
+    edges = phase_edges(table, vdd)
     _, _, vid, vod = end_of_phase2_samples(table, edges, 800e-9, 2000e-9)
     high, low = vid > 0, vid < 0
     if high.sum() < 2 or low.sum() < 2:
@@ -170,15 +253,21 @@ def gain():
     emit("gain", (vod[high].mean() - vod[low].mean()) / (vid[high].mean() - vid[low].mean()))
 
 
-def settled_at_start(table, edges, start, again):
+COMMON_MODE_LEAD = 0.5e-9
+
+
+def settled_at_start(table, edges, start, again, period):
     """Output common mode and mean supply current at the record start against a later sample.
 
     The later sample sees the same input, one whole record (sfdr) or one period (offset)
-    on, so what differs between the two is the stage still settling.
+    on, so what differs between the two is the stage still settling. The common mode is read
+    just before clk rises: from the rise the next stage's sampling gates kick it by some 15 mV
+    in 0.2 ns, and a reading on that edge follows where the simulator put its points (1.3 mV
+    between two like instants of the SFDR record at 100 ns and tt).
     """
     read = following(edges["clk_rise"], np.array([start, again]))
-    common = measure.value_at(table["time"], table["voc"], read)
-    current = measure.period_mean(table["time"], table["isupply"], CLOCK_PERIOD, read)
+    common = measure.value_at(table["time"], table["voc"], read - COMMON_MODE_LEAD)
+    current = measure.period_mean(table["time"], table["isupply"], period, read)
     common_shift = 1e3 * abs(common[0] - common[1])
     supply_shift = 100 * abs(current[0] - current[1]) / abs(current[1])
     emit("start_cm_mv", common_shift)
@@ -189,13 +278,7 @@ def settled_at_start(table, edges, start, again):
 
 def tone_bin(folder):
     """Bin of the input tone, as the deck printed it."""
-    log = folder / "run.log"
-    if not log.is_file():
-        raise MeasurementError(f"{log}: no simulator log")
-    found = re.findall(r"^tone_bin = ([0-9.eE+-]+)\s*$", log.read_text(), flags=re.M)
-    if len(found) != 1:
-        raise MeasurementError(f"{log}: {len(found)} tone_bin lines, expected one")
-    value = float(found[0])
+    value = printed_value(folder, "tone_bin")
     if value != round(value) or not 0 < value < 64:
         raise MeasurementError(f"tone bin {value} is not a whole bin below 64")
     return int(value)
@@ -205,12 +288,15 @@ def sfdr():
     folder = run_folder()
     signal_bin = tone_bin(folder)
     table = measure.read_table(folder / "sfdr.dat", ["time", "vod", "vid", "voc", "isupply", "p1", "p1e", "p2", "clk"])
-    edges = phase_edges(table, supply())
+    vdd = supply()
+    period = clock_period(folder, table, vdd)
+    edges = phase_edges(table, vdd)
     start = SFDR_RECORD_START
-    settled_at_start(table, edges, start, start + 25.6e-6)
-    _, _, _, vod = end_of_phase2_samples(table, edges, start, start + 25.6e-6)
-    if vod.size != 128:
-        raise MeasurementError(f"{vod.size} samples in the record, expected 128")
+    stop = start + SFDR_SAMPLES * period
+    settled_at_start(table, edges, start, stop, period)
+    _, _, _, vod = end_of_phase2_samples(table, edges, start, stop)
+    if vod.size != SFDR_SAMPLES:
+        raise MeasurementError(f"{vod.size} samples in the record, expected {SFDR_SAMPLES}")
     emit("amplitude_v", (vod.max() - vod.min()) / 2)
     emit("worst_bin", measure.worst_spur_bin(vod, signal_bin))
     emit("sfdr_db", measure.sfdr_db(vod, signal_bin))
@@ -221,12 +307,13 @@ def offset():
     table = measure.read_table(folder / "offset.dat",
                                ["time", "vod", "vid", "voc", "isupply", "vbus", "sense", "p1", "p1e", "p2", "clk"])
     vdd = supply()
+    period = fixed_times_period(folder, table, vdd, "offset")
     edges = phase_edges(table, vdd)
     _, _, vid, vod = end_of_phase2_samples(table, edges, 2850e-9, 3150e-9)
     if vid.size != 2 or vid[0] * vid[1] >= 0:
         raise MeasurementError("offset record needs one sample at each input level")
     measured_gain = (vod[0] - vod[1]) / (vid[0] - vid[1])
-    settled_at_start(table, edges, 2500e-9, 2700e-9)
+    settled_at_start(table, edges, 2500e-9, 2700e-9, period)
     sense = measure.crossings(table["time"], table["sense"], vdd / 2, rising=True)
     if sense.size != 1:
         raise MeasurementError(f"sense closed {sense.size} times, expected once")
@@ -251,8 +338,9 @@ def force():
     folder = run_folder()
     table = measure.read_table(folder / "force.dat", ["time", "vod", "voc", "isupply", "vbus", "sense", "p2", "relay", "clk"])
     vdd = supply()
+    period = fixed_times_period(folder, table, vdd, "force")
     clock = {"clk_rise": measure.crossings(table["time"], table["clk"], vdd / 2, rising=True)}
-    settled_at_start(table, clock, 2500e-9, 2700e-9)
+    settled_at_start(table, clock, 2500e-9, 2700e-9, period)
     sense = measure.crossings(table["time"], table["sense"], vdd / 2, rising=True)
     if sense.size != 2:
         raise MeasurementError(f"sense closed {sense.size} times, expected twice")
@@ -277,7 +365,6 @@ def force():
 
 HOLD_FIRST_READ = 1e-6
 C2 = 0.5e-12
-C_IN = 0.27e-12
 HOLD_TO_READ = 2e-6
 
 
@@ -288,10 +375,20 @@ def hold():
     the leakage would give if it all came from one side is also taken, from the drift of the
     top plates' common mode: each top plate carries C2 + Cin, so one-sided leakage moves the
     output by 2 (C2 + Cin)/C2 times the common-mode drift.
+
+    Cin is the cin_pf that the deck printed, the OTA's input capacitance to a differential
+    drive at the held levels. A common-mode move charges only the smaller common-mode input
+    capacitance (cin_cm_pf, printed too); the larger figure leaves room for the top plates'
+    wiring and switch junctions, which C2 + Cin leaves out, so it errs high.
     """
     folder = run_folder()
-    table = measure.read_table(folder / "hold.dat", ["time", "vbus", "sense", "vtop"])
-    sense = measure.crossings(table["time"], table["sense"], supply() / 2, rising=True)
+    table = measure.read_table(folder / "hold.dat", ["time", "vbus", "sense", "vtop", "clk"])
+    vdd = supply()
+    fixed_times_period(folder, table, vdd, "hold")
+    c_in = printed_value(folder, "cin_pf") * 1e-12
+    if not 0 < c_in < 10e-12:
+        raise MeasurementError(f"OTA input capacitance {c_in * 1e12:g} pF is not a capacitance of the OTA")
+    sense = measure.crossings(table["time"], table["sense"], vdd / 2, rising=True)
     if sense.size != 1:
         raise MeasurementError(f"sense closed {sense.size} times, expected once")
     reads = [sense[0] + HOLD_FIRST_READ, sense[0] + HOLD_FIRST_READ + HOLD_TO_READ]
@@ -300,7 +397,7 @@ def hold():
     first, last = measure.value_at(table["time"], table["vbus"], reads)
     top_first, top_last = measure.value_at(table["time"], table["vtop"], reads)
     measured = abs(last - first) / GAIN
-    one_sided = 2 * (C2 + C_IN) / C2 * abs(top_last - top_first) / GAIN
+    one_sided = 2 * (C2 + c_in) / C2 * abs(top_last - top_first) / GAIN
     emit("hold_us", HOLD_TO_READ * 1e6)
     emit("measured_drift_uv", measured * 1e6)
     emit("top_drift_mv", (top_last - top_first) * 1e3)
@@ -310,7 +407,9 @@ def hold():
 def startup():
     folder = run_folder()
     table = measure.read_table(folder / "startup.dat", ["time", "voc", "vcm", "isupply", "p1", "p1e", "p2", "clk"])
-    edges = phase_edges(table, supply())
+    vdd = supply()
+    period = fixed_times_period(folder, table, vdd, "startup")
+    edges = phase_edges(table, vdd)
     # read where clk rises at the end of each amplifying phase, as the next stage does: its
     # sampling gate opens just after and kicks the outputs until p2 falls
     rises = edges["p2_rise"][edges["p2_rise"] < edges["p2_fall"][-1]]
@@ -318,7 +417,7 @@ def startup():
     if np.any(read > following(edges["p2_fall"], rises)):
         raise MeasurementError("p2 fell before clk rose")
     common = measure.value_at(table["time"], table["voc"] - table["vcm"], read)
-    current = measure.period_mean(table["time"], table["isupply"], CLOCK_PERIOD, read)
+    current = measure.period_mean(table["time"], table["isupply"], period, read)
     outside = (np.abs(common - common[-1]) > 1e-3) | (np.abs(current - current[-1]) > 1e-3 * abs(current[-1]))
     if outside[-4:].any():
         raise MeasurementError("still settling at the end of the record")
@@ -339,6 +438,10 @@ def noise():
         if fallback in text:
             raise MeasurementError(f"{log}: an operating point needed the fallback ({fallback}), "
                                    "so a noise analysis may not sit at the held point")
+    # the phase-1 charge probe took the OTA input capacitance from the deck's own .ac point
+    c_in = printed_value(folder, "cin_pf")
+    if not 0 < c_in < 10:
+        raise MeasurementError(f"OTA input capacitance {c_in:g} pF is not a capacitance of the OTA")
     powers = []
     for phase in (1, 2):
         table = measure.read_table(folder / f"noise_phase{phase}.dat", ["frequency", "onoise_spectrum"])

@@ -21,6 +21,7 @@ def force_table(folder, held=(0.6, -0.6), bus=(0.594, -0.594), release=(4.6e-6, 
     isupply = np.full_like(time, 4.6e-4)
     table = np.column_stack([time, vod, voc, isupply, vbus, sense, p2, relay, clk])
     np.savetxt(folder / "force.dat", table, header=" ".join(COLUMNS), comments="")
+    (folder / "run.log").write_text("clock_period_ns = 200\n")
 
 
 def run_force(folder, monkeypatch, capsys):
