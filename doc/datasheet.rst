@@ -4,7 +4,8 @@ Tamset datasheet
 Tamset is a fully differential switched-capacitor gain stage with a gain of 4.00 for the sensor
 channel of a data-acquisition chip on SKY130. It samples the input on the bottom plates of
 C1 = 1.5 pF and C2 = 0.5 pF per side in phase 1 and flips C2 around a folded-cascode OTA in
-phase 2, so the gain is 1 + C1/C2. It runs at 5 MS/s from 1.7 to 1.9 V over -40 to 125 C. A
+phase 2, so the gain is 1 + C1/C2. It runs at 5 or 10 MS/s from the same pins and bias, from
+1.7 to 1.9 V over -40 to 125 C. A
 test mode lets a production tester short the inputs or force a level, hold the amplified sample
 and read it on a two-wire test bus.
 
@@ -46,7 +47,7 @@ Pins
      - 10 uA bias current into the pin
    * - clk
      - digital in
-     - 5 MHz, 50% duty, high for phase 1 (sampling), low for phase 2 (amplifying)
+     - 5 or 10 MHz, 50% duty, high for phase 1 (sampling), low for phase 2 (amplifying)
    * - rst_n
      - digital in
      - asynchronous reset, active low
@@ -73,7 +74,7 @@ Every bench drives the stage as listed here, and the figures hold under these co
    * - temperature
      - -40 to 125 C
    * - clk
-     - 5 MHz, 50% duty, 0.2 ns edges, through 100 ohm
+     - 5 or 10 MHz, 50% duty, 0.2 ns edges, through 100 ohm
    * - vcm
      - 0.9 V through 200 ohm
    * - iref
@@ -86,6 +87,11 @@ Every bench drives the stage as listed here, and the figures hold under these co
        is low
    * - test bus load
      - 5 pF of pad and a tester input of 1 Mohm in parallel with 10 pF on each of atp and atn
+
+The phases are defined once the supply has reached its range. During a slow supply ramp the
+clock generator can lag clk and let p1 and p2 overlap for a few nanoseconds near 1.1 V (a
+50 us ramp at ss_cold with rst_n still low, a run made for the design review at commit
+4d7ad88), and the stage then settles within 0.4 us of the end of the ramp. Samples taken before that must be discarded.
 
 Performance
 -----------

@@ -397,3 +397,61 @@ phase sits 3.86 mV (tt), 2.29 (ss_hot), 1.98 (ss_cold) and 4.66 mV (ff_cold, pha
 (``signoff sim signoff/tamset.toml noise|loop --corner CORNER`` at commit 9e02877). Phase 2 at
 ff_cold still differs between the two benches (4.66 and 3.65 mV), and its margin against the
 5 mV is the smallest of the held rows.
+
+Clock gaps read between time points
+-----------------------------------
+
+With the lighter output switches the stage bench at ff_cold read gaps between p1 and p2 from
+1.09 to 1.46 ns from one period to the next, and the gap at ss_hot jumped between 2.2 and
+3.3 ns. The bench's 1 ns step limit let ngspice cross a 0.15 ns phase edge in one step of
+0.8 ns, so the crossing read from the record was an interpolation. With a 0.25 ns step limit
+the same corner reads 1.29 to 1.52 ns. The stage deck now uses that limit, and its transient
+costs about 24 CPU-seconds a simulated microsecond at 5 MS/s and 45 at 10 MS/s, against 12
+before (``signoff sim`` of the stage bench at ff_cold and ss_hot on a working copy of commit
+41c22d2, OTA schematic).
+
+Non-overlap after the output switches were lightened
+----------------------------------------------------
+
+The smaller C2 and output-short switches load p1 and p2 less, so the phases switch sooner and
+the gap shrinks (same runs as above). Read with the 0.25 ns step, release inverters of 1.65 um gave 1.29 ns at
+ff_cold but 3.19 ns at ss_hot, over the 3 ns of stage_nonoverlap_max, since the gap grows by a
+factor of about 2.5 from ff_cold to ss_hot. With 1.55 um the stage reads 1.13 ns (ff_cold) and
+2.91 ns (ss_hot). The two ends of the range leave only 0.1 to 0.15 ns each, and the 1.15 ns
+aimed at for the drawing of the switch block is missed by 0.02 ns.
+
+Held output common mode of the scaled OTA
+-----------------------------------------
+
+With the OTA scaled by 1.7 and its cmc sink halves kept at 50 uA, held phase 2 put the output
+common mode 5.30 mV (loop bench) and 6.50 mV (noise bench) below vcm at ff_cold, against the
+5 mV of the held rows; phase 1 sat 1.0 to 1.8 mV above vcm at every corner (``signoff sim
+signoff/tamset.toml loop|noise --corner CORNER`` at commit 3254b19). The cmc halves now carry
+50 of the 170 uA of each cascode branch, where they carried 50 of 100, so a given mirror error
+moves cmc, and the output common mode with it, 1.7 times as far. The vcmref replica unit in
+the bias block is now 2% wider (5.1 um), which sets vcmref about 2 mV lower and lifts the
+output common mode by about 2.3 mV in both phases. With it the worse held phase reads 4.17 mV
+at ff_cold (phase 2) and 4.34 mV at ss_hot (phase 1). A unit 2.6% wider (5.13 um) stopped the
+held transient of the loop bench at ss_hot at its first time step, while 5.1 and 5.15 um ran,
+so the held decks' start remains fragile.
+
+Bias fault broke the scaled OTA
+-------------------------------
+
+The bias fault of the first design halved the source that feeds vbn, which halves the tail and
+the fixed sink halves together. With the scaled OTA the PMOS sources then leave 255 uA a side
+that the fixed halves (60 uA) and the cmc halves must sink, and the cmc halves, sized for 50 uA,
+fall out of saturation. The OTA bench printed no figure, and the model bench stopped at its OTA
+operating points, so the fault no longer moved a model parameter. The fault is now the
+reference diode of the bias block at twice the unit width, which halves every mirror leg. The
+OTA keeps its balance at half current, and the model bench reads gm1 1.50 mS and I_slew 82 uA
+at tt, against 2.66 mS and 170 uA.
+
+Settled check read in the next stage's kick
+-------------------------------------------
+
+The SFDR bench at 10 MS/s and tt failed its settled check by reading 1.3 mV of common-mode shift
+between two samples with the same input. Both were read where clk rises, where the next
+stage's sampling gates kick the output common mode by about 15 mV within 0.2 ns, so each
+reading depended on where the simulator placed its time points. The check now reads the
+common mode 0.5 ns before clk rises.

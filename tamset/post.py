@@ -404,6 +404,10 @@ def hold():
     emit("drift_mv", max(measured, one_sided) * 1e3)
 
 
+# the startup deck's supply ramp
+STARTUP_RAMP = 1e-6
+
+
 def startup():
     folder = run_folder()
     table = measure.read_table(folder / "startup.dat", ["time", "voc", "vcm", "isupply", "p1", "p1e", "p2", "clk"])
@@ -412,7 +416,12 @@ def startup():
     edges = phase_edges(table, vdd)
     # read where clk rises at the end of each amplifying phase, as the next stage does: its
     # sampling gate opens just after and kicks the outputs until p2 falls
-    rises = edges["p2_rise"][edges["p2_rise"] < edges["p2_fall"][-1]]
+    # The phases are defined only once the supply is up, since below about 1.1 V p1 and p2 can
+    # overlap, so amplifying phases that start during the ramp are not read.
+    rises = edges["p2_rise"]
+    rises = rises[(rises > STARTUP_RAMP) & (rises < edges["p2_fall"][-1])]
+    if rises.size == 0:
+        raise MeasurementError("no amplifying phase after the supply ramp")
     read = following(edges["clk_rise"], rises)
     if np.any(read > following(edges["p2_fall"], rises)):
         raise MeasurementError("p2 fell before clk rose")
