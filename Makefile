@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: all deps logic layout layout-plots sim plots crossings sfdr61 test pytest signoff clean
+.PHONY: all deps logic layout layout-plots sim plots crossings sfdr61 sfdr10 test pytest signoff clean
 
 all: logic
 
@@ -60,6 +60,13 @@ sfdr61: deps logic layout
 	for corner in tt ss_hot; do \
 		signoff sim signoff/tamset.toml sfdr --corner $$corner --at tone_bin=61 --out build/signoff/sfdr61_$$corner || exit 1; \
 	done > build/sfdr61.log 2>&1; status=$$?; cat build/sfdr61.log; exit $$status
+
+# SFDR at 10 MS/s at the two corners that CI leaves out, outside CI
+sfdr10: deps logic layout
+	mkdir -p build
+	for corner in ss_hot ss_cold; do \
+		signoff sim signoff/tamset.toml sfdr --corner $$corner --at clock_period=100n --out build/signoff/sfdr10_$$corner || exit 1; \
+	done > build/sfdr10.log 2>&1; status=$$?; cat build/sfdr10.log; exit $$status
 
 # model records, outside CI: the model and settle benches at each corner, then the records from
 # those runs; a failed run is listed by the records, which then end with an error
