@@ -454,4 +454,10 @@ The SFDR bench at 10 MS/s and tt failed its settled check by reading 1.3 mV of c
 between two samples with the same input. Both were read where clk rises, where the next
 stage's sampling gates kick the output common mode by about 15 mV within 0.2 ns, so each
 reading depended on where the simulator placed its time points. The check now reads the
-common mode 0.5 ns before clk rises.
+common mode 0.5 ns before clk rises. At ff_cold the 10 MS/s record still failed, by 1.13 mV
+in the full run at commit ab422f2, and by 1.37 mV on a copy with a 0.5 ns step limit, while
+the supply current had settled to 0.01%. The trapezoidal rule rings from step to step, as
+the start-up bench had found. With Gear integration the same copy read 0.008 mV, and the SFDR
+deck now uses Gear at both rates. Its SFDR at ff_cold and 10 MS/s then read 75.1 dB, with the
+largest spur in bin 14 beside the tone, where the trapezoidal run read 76.4 dB at 5 MS/s with
+the third harmonic largest.
