@@ -5,9 +5,10 @@ The specification's ranges are checked at their four lock corners in CI. Its cro
 process, supply, temperature and the passives pull apart, are run once outside CI by
 ``make crossings``, which runs ``signoff run signoff/crossings/tamset_crossings.toml`` with
 every block schematic and its estimated wire loads. The record below is from that run at
-commit 9e02877 (``make crossings JOBS=4``), which ended SIGNOFF PASS with every row met. Every figure is from the
-schematic. Results, failures too, are copied from the run folders under
-build/signoff/tamset_crossings/spec/.
+commit 83b7fd0 (``make crossings JOBS=6``), with the OTA scaled for 10 MS/s. It ended SIGNOFF
+FAIL on one row, noise_op_common_mode at slow_cold and fast_high_passives, which signoff/pending
+lists. Every figure is from the schematic. Results, failures too, are copied from the run
+folders under build/signoff/tamset_crossings/spec/.
 
 Corners
 -------
@@ -58,28 +59,28 @@ Results
      - fast_high_passives
    * - ota_gain (ota), dB
      - at least 66
+     - 68.24
+     - 66.09
+     - 66.74
      - 68.18
-     - 66.02
-     - 66.66
-     - 68.11
    * - ota_gain_swing (ota), dB
      - at least 60
-     - 66.10
-     - 61.14
-     - 61.12
-     - 67.03
+     - 66.17
+     - 61.21
+     - 61.19
+     - 67.10
    * - ota_headroom (ota), mV
      - at least 50
-     - 60.99
+     - 61.01
      - 78.59
-     - 80.98
+     - 81.01
      - 60.67
    * - ota_gm1 (ota), mS
-     - at least 0.96
-     - 1.842
-     - 1.372
-     - 1.351
-     - 1.885
+     - at least 2.14
+     - 3.155
+     - 2.351
+     - 2.316
+     - 3.228
    * - switch_input_tau (switch), ns
      - at most 4
      - 2.770
@@ -88,58 +89,71 @@ Results
      - 1.198
    * - clock_nonoverlap (clock), ns
      - at least 1
-     - 2.201
-     - 2.041
-     - 2.666
-     - 1.274
+     - 2.281
+     - 2.128
+     - 2.786
+     - 1.317
    * - clock_nonoverlap_max (clock), ns
      - at most 3
-     - 2.307
-     - 2.133
-     - 2.740
-     - 1.338
+     - 2.389
+     - 2.224
+     - 2.865
+     - 1.385
    * - clock_p1e_lead (clock), ns
      - at least 0.5
-     - 1.339
-     - 1.140
-     - 1.433
-     - 0.787
+     - 1.337
+     - 1.139
+     - 1.430
+     - 0.785
    * - function (stage), sample error, % of 1.4 V
      - at most 1
-     - 0.0673
-     - 0.1260
-     - 0.1204
-     - 0.0971
+     - 0.0797
+     - 0.1456
+     - 0.1404
+     - 0.1101
    * - function_input_common_mode (stage), %
      - at most 1
-     - 0.0687 (+50 mV), 0.0665 (-50 mV)
+     - 0.0813 (+50 mV), 0.0789 (-50 mV)
      -
      -
      -
+   * - settling_10msps (settle), error where clk rises at 10 MS/s, %
+     - at most 0.1
+     - 0.0045
+     - 0.0060
+     - 0.0104
+     - 0.0025
    * - stage_output_valid (stage), ns
      - at least 0.3
-     - 0.956
-     - 0.735
-     - 1.105
-     - 0.486
+     - 0.962
+     - 0.708
+     - 1.078
+     - 0.457
    * - noise (noise), uV rms
      - at most 600
      -
      -
-     - 495.7
+     - 520.3
      -
-   * - noise_op_common_mode (noise), mV, worse phase
+   * - noise_op_common_mode (noise), mV, phase 2 / phase 1
      - at most 5
-     - 4.65
-     - 2.89
-     - 4.44
-     - 2.02
+     - 6.23 / 4.00 (missed)
+     - 0.07 / 2.89
+     - 4.74 / 3.37
+     - 0.44 / 5.29 (missed)
 
-The noise bench printed a total of 345.7 uV at slow_cold, 490.1 uV at fast_hot and 324.9 uV
+The noise bench printed a total of 369.4 uV at slow_cold, 512.9 uV at fast_hot and 337.8 uV
 at fast_high_passives, where no row gates it.
 
 Failures
 --------
+
+The run at commit 83b7fd0 missed noise_op_common_mode: held phase 2 sat 6.23 mV below vcm at
+slow_cold and held phase 1 5.29 mV above it at fast_high_passives. slow_cold has the conditions
+of the lock's ss_cold, where the extracted core reads 1.61 and 1.89 mV, so the held common mode
+moves by several millivolts between the OTA's schematic and its layout (design notes, "Held
+common mode at the crossings"). It is listed in signoff/pending and not yet mended. The record
+before the OTA was scaled (commit 9e02877) met every row, with 4.65 mV at slow_cold at worst.
 
 The run at commit ef23418 missed noise_op_common_mode at the two 125 C crossings: held phase 1
 put the output common mode 9.20 mV from vcm at fast_hot and 5.37 mV at slow_low_passives,
@@ -167,8 +181,20 @@ signoff's setting, under which the check is skipped.
 SFDR with the tone in bin 61
 ----------------------------
 
-``make sfdr61`` runs the sfdr bench of signoff/tamset.toml with the tone in bin 61 of 128
-(2.3828 MHz), whose harmonics fold near the tone, at tt and ss_hot, with the OTA, CMFB and
-capacitor array extracted from their layouts. At commit 95d1bdc it read 73.86 dB at tt and
-72.31 dB at ss_hot (largest spur in bin 55 at both), against the specification's 60 dB; the
-record's settled checks at its start passed at both corners.
+``make sfdr61`` runs the sfdr bench of signoff/tamset.toml with the tone in bin 61 of 128,
+whose harmonics fold near the tone, at tt and ss_hot, with the OTA, CMFB and capacitor array
+extracted from their layouts. Since the deck takes the clock period, the target runs it at both
+rates (2.3828 MHz at 5 MS/s, 4.7656 MHz at 10 MS/s). At commit 3c0c993 it read 74.53 dB at tt
+and 71.65 dB at ss_hot at 5 MS/s, and 68.20 dB at tt and 66.08 dB at ss_hot at 10 MS/s (largest
+spur in bin 55 in all four), against the specification's 60 dB. The record's settled checks at
+its start passed in all four. The run at commit 95d1bdc, before the OTA was scaled, read 73.86
+and 72.31 dB at 5 MS/s.
+
+SFDR at 10 MS/s at ss_hot and ss_cold
+-------------------------------------
+
+CI runs the 10 MS/s SFDR row at tt and ff_cold only, to keep its run time. ``make sfdr10`` runs
+the same deck at the other two lock corners, with the OTA, CMFB and capacitor array extracted.
+At commit 3c0c993 it read 75.49 dB at ss_hot and 80.02 dB at ss_cold (largest spur the third
+harmonic, bin 39, at both), against 60 dB, and the settled checks at the record start passed
+at both corners (0.006 and 0.014 mV of common mode).

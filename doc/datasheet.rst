@@ -14,11 +14,9 @@ the OTA, the CMFB and the capacitor array taken from their layouts, extracted by
 capacitance only, and the other blocks from their schematics with estimated wire loads.
 "Schematic" figures keep every block schematic, and "model" figures come from the behavioural
 model. Unless a figure names another run, it is from ``signoff run signoff/tamset.toml`` at
-commit f9cd1c3, at the corners of the locked limits (tt: 1.8 V, 27 C; ss_hot: 1.7 V, 125 C,
-high R and C; ss_cold: 1.7 V, -40 C, high R and C; ff_cold: 1.9 V, -40 C, low R and C). The
-benches that hold a phase for .op, .ac and .noise (loop, noise and test_loop) were run again
-with ``signoff sim signoff/tamset.toml BENCH --corner CORNER`` at commit 9e02877, after
-their transient's step limit changed, and their figures are from those runs.
+commit 3c0c993, at the corners of the locked limits (tt: 1.8 V, 27 C; ss_hot: 1.7 V, 125 C,
+high R and C; ss_cold: 1.7 V, -40 C, high R and C; ff_cold: 1.9 V, -40 C, low R and C), at
+5 MS/s unless it is marked 10 MS/s.
 
 Pins
 ----
@@ -38,7 +36,8 @@ Pins
    * - vop, von
      - analog out
      - differential output, common mode vcm, 1.4 Vpp differential full scale, valid at the
-       end of phase 2 until p2 falls, at least 0.87 ns after clk rises (see Clocking)
+       end of phase 2 until p2 falls, at least 0.87 ns after clk rises at either rate (see
+       Clocking)
    * - vcm
      - analog in
      - 0.9 V common-mode reference, carries only switched-capacitor charge
@@ -97,7 +96,10 @@ Performance
 -----------
 
 Limits are the specification's, except where the row is marked as the project's own. The worst
-figure over the four corners is given with its corner.
+figure over the four corners is given with its corner. The rows that depend on the clock rate
+are given at both rates. The 10 MS/s rows are the project's own, against the specification's
+limits, and the 10 MS/s SFDR row runs at tt and ff_cold in CI (the other two corners are from
+``make sfdr10``, see below).
 
 .. list-table::
    :header-rows: 1
@@ -105,104 +107,105 @@ figure over the four corners is given with its corner.
    * - Parameter
      - Source
      - Limit
-     - Worst figure
-     - Corner
+     - 5 MS/s, worst (corner)
+     - 10 MS/s, worst (corner)
    * - Sample error against 4.00 x input, share of 1.4 V
      - extracted core
      - 1%
-     - 0.134%
-     - ss_hot
-   * - Settling error 90 ns into phase 2, 1.4 Vpp step
+     - 0.148% (ss_hot)
+     - 0.173% (ss_hot)
+   * - Settling error after a 1.4 Vpp step: 90 ns into phase 2 at 5 MS/s, where clk rises at
+       10 MS/s (44.3 ns into phase 2 at ss_hot)
      - extracted core
      - 0.1%
-     - 0.0056%
-     - ss_cold
-   * - Settling error 45 ns into phase 2 (stretch, not met)
+     - 0.0026% (ss_cold)
+     - 0.049% (ss_hot)
+   * - Settling error 45 ns into phase 2 (stretch row, met)
      - extracted core
      - 0.1%
-     - 0.716%
-     - ss_hot
+     - 0.043% (ss_hot)
+     -
    * - Closed-loop gain
      - extracted core
      - 3.96 to 4.04
-     - 3.990
-     - ss_hot
+     - 3.989 (ss_hot)
+     -
    * - Closed-loop gain, 30 mismatch samples of the MIM units and transistors
      - extracted core
      - 3.96 to 4.04
-     - 3.9897 to 3.9934
-     - tt
+     - 3.988 to 3.993 (tt)
+     -
    * - Phase margin, differential loop
      - extracted core
      - 55 degrees
-     - 86.8 degrees
-     - ff_cold
+     - 84.7 degrees (ff_cold)
+     -
    * - Phase margin, common-mode loop, each phase held
      - extracted core
      - 55 degrees
-     - 87.1 degrees
-     - ss_hot
-   * - Phase margins in test mode, sense gates closed onto the pad and tester
+     - 95.0 degrees (ss_hot)
+     -
+   * - Phase margins in test mode, sense gates closed onto the pad and tester (project rows)
      - extracted core
      - 55 degrees
-     - 99.5 degrees (common mode), 99.7 degrees (differential)
-     - ff_cold
+     - 99.8 degrees common mode, 104.8 degrees differential (ff_cold)
+     -
    * - Sampled output noise, differential, estimate
      - extracted core
      - 600 uV rms at ss_hot
-     - 443 uV rms
-     - ss_hot
-   * - SFDR, 1.4 Vpp output at 507.8 kHz, 128 samples
+     - 466 uV rms (ss_hot)
+     -
+   * - SFDR, 1.4 Vpp output, tone in bin 13 of 128 (507.8 kHz at 5 MS/s, 1.016 MHz at 10 MS/s)
      - extracted core
      - 60 dB
-     - 74.5 dB
-     - ff_cold
-   * - SFDR, tone in bin 61 of 128 (2.3828 MHz), ``make sfdr61`` at commit 95d1bdc
+     - 77.2 dB (ff_cold)
+     - 75.1 dB (ff_cold)
+   * - SFDR, tone in bin 61 of 128, ``make sfdr61`` at commit 3c0c993
      - extracted core
      - 60 dB
-     - 72.3 dB (73.9 dB at tt)
-     - ss_hot
+     - 71.6 dB (ss_hot; 74.5 dB at tt)
+     - 66.1 dB (ss_hot; 68.2 dB at tt)
    * - Input-referred offset, mean and 3 sigma of 30 samples
      - extracted core
      - 15 mV
-     - -5.53 to +5.22 mV
-     - tt
-   * - Power, clocks running
+     - -4.11 to +4.03 mV (tt)
+     -
+   * - Power, clocks running (design target 1.5 mW)
      - extracted core
      - 4.5 mW at tt
-     - 0.835 mW
-     - tt
+     - 1.33 mW (tt)
+     - 1.35 mW (tt)
    * - Start-up from a 1 us supply ramp
      - extracted core
      - 10 us
-     - 2.0 us
-     - tt, ss_hot, ss_cold
+     - 2.2 us (tt, ss_hot)
+     -
    * - Held test-bus drift over 2 us, input-referred (project row)
      - extracted core
      - 0.5 mV
-     - 0.313 mV
-     - ss_hot
+     - 0.325 mV (ss_hot)
+     -
    * - Gain of the sample held in force mode (project row)
      - extracted core
      - 3.96 to 4.04
-     - 3.989
-     - ss_hot
-   * - Model against transistors, error 90 ns into phase 2, share of 1.4 V
+     - 3.988 (ss_hot)
+     -
+   * - Model against transistors 90 ns into phase 2, share of 1.4 V
      - model and extracted core
      - 0.05%
-     - 0.0111%
-     - ss_hot
-   * - Model against transistors, 45 ns into phase 2 (project row)
+     - 0.0215% (ss_hot)
+     -
+   * - Model against transistors 45 ns and 20 ns into phase 2 (project rows)
      - model and extracted core
-     - 0.04%
-     - 0.0162%
-     - tt
+     - 0.04%, 0.06%
+     - 0.0241% (ss_hot), 0.038% (ss_cold)
+     -
    * - Test-mode logic: testbench failures, unknown outputs after reset
      - RTL in Icarus
      - 0, 0
      - 0, 0
      -
-   * - Test-mode logic: routing violations, worst setup and hold slack
+   * - Test-mode logic: routing violations, worst setup and hold slack, 100 ns clock
      - OpenROAD flow, slow and fast corners
      - 0, no negative slack
      - 0, 8.96 ns, 0.26 ns
@@ -218,55 +221,67 @@ The figures at each corner:
      - ss_hot
      - ss_cold
      - ff_cold
-   * - sample error, %
-     - 0.095
-     - 0.134
-     - 0.084
-     - 0.109
-   * - settling error at 90 ns / 45 ns, %
-     - 0.0030 / 0.119
-     - 0.0012 / 0.716
-     - 0.0056 / 0.118
-     - 0.0021 / 0.021
+   * - sample error, 5 MS/s / 10 MS/s, %
+     - 0.108 / 0.110
+     - 0.148 / 0.173
+     - 0.095 / 0.099
+     - 0.124 / 0.125
+   * - settling error at 90 ns / 45 ns, 5 MS/s, %
+     - 0.0017 / 0.0017
+     - 0.0002 / 0.043
+     - 0.0026 / 0.0020
+     - 0.0025 / 0.0064
+   * - settling error where clk rises, 10 MS/s, %
+     - 0.0042
+     - 0.049
+     - 0.0061
+     - 0.0024
    * - gain
-     - 3.992
-     - 3.990
-     - 3.994
      - 3.991
+     - 3.989
+     - 3.993
+     - 3.990
    * - phase margin, differential / common mode (lower phase), degrees
-     - 88.0 / 88.3
-     - 89.6 / 87.1
-     - 91.9 / 87.7
-     - 86.8 / 90.2
+     - 86.3 / 97.3
+     - 88.5 / 95.0
+     - 90.8 / 96.8
+     - 84.7 / 98.1
    * - noise, uV rms (estimate; the row holds at ss_hot)
-     - 390
-     - 443
-     - 339
-     - 352
-   * - SFDR, dB
-     - 77.1
-     - 81.9
-     - 79.4
-     - 74.5
+     - 409
+     - 466
+     - 363
+     - 368
+   * - SFDR, 5 MS/s / 10 MS/s, dB
+     - 89.0 / 82.5
+     - 77.6 / 75.5
+     - 82.4 / 80.0
+     - 77.2 / 75.1
    * - start-up, us
+     - 2.2
+     - 2.2
      - 2.0
      - 2.0
-     - 2.0
-     - 1.8
    * - force-mode held gain / bus gain
-     - 3.991 / 3.957
-     - 3.989 / 3.938
-     - 3.990 / 3.957
-     - 3.992 / 3.968
+     - 3.990 / 3.968
+     - 3.988 / 3.957
+     - 3.989 / 3.966
+     - 3.990 / 3.974
+
+The 10 MS/s SFDR at ss_hot and ss_cold is from ``make sfdr10`` at commit 3c0c993, which runs
+the same deck outside CI. The SFDR deck integrates with Gear, since the trapezoidal rule rang
+in the output common mode (design notes, "Settled check read in the next stage's kick"). With
+Gear the largest spur at ff_cold lies beside the tone (bin 4 at 5 MS/s, bin 14 at 10 MS/s),
+and elsewhere it is the third harmonic (bin 39).
 
 The noise is an estimate. ngspice has no periodic noise analysis, so each phase is run in
 .noise with its switches held, integrated from 1 kHz to 10 GHz, and the two phases are added
 as in the lecture notes "Switched Capacitor Gain Stages" (section "SC Noise Analysis"). The
 phase-1 term is the charge left on the top plates when p1e opens, referred to the output
-through C2 with the OTA input capacitance of the plan's budget (0.27 pF). The crossings of the
-specification's ranges, with every block schematic, are in the record Crossings, where every
-row is met (``make crossings`` at commit 9e02877), with a noise of 495.7 uV at worst
-(slow_low_passives).
+through C2 with the OTA input capacitance that the deck measures at its held phase-1 point
+(0.43 pF at ss_hot). The crossings of the specification's ranges, with every block schematic,
+are in the record Crossings (``make crossings`` at commit 83b7fd0). There the noise reads
+520.3 uV at worst (slow_low_passives), and the held common mode misses its 5 mV at two
+crossings, which signoff/pending lists.
 
 Curves
 ------
@@ -287,7 +302,7 @@ the run above):
 .. image:: plots/sfdr_ss_hot.png
 
 Error at 90 ns across the input range at each corner (model, parameters from ``make
-model-records`` on the working tree at commit ddc82cf; doc/model.rst gives the run):
+model-records`` on the working tree at commit 0bd321b; doc/model.rst gives the run):
 
 .. image:: plots/model_linearity.png
 
@@ -304,24 +319,33 @@ Clocking
 
 The phases are made on chip from clk, behind two delay inverters. p1 and p2 do not overlap,
 and p1e, which releases the top plates, falls before p1, so the input charge is taken when the
-top plates are isolated.
+top plates are isolated. The generator is the same at both rates, so its gaps and delays are
+the same in nanoseconds, and each phase lasts half a period less the gap and the delays.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Limit
-     - Worst in the stage
+     - In the stage, 5 MS/s
+     - In the stage, 10 MS/s
    * - Gap between p1 and p2
      - 1 to 3 ns
-     - 1.11 ns (ff_cold) to 2.66 ns (ss_hot)
+     - 1.13 ns (ff_cold) to 2.92 ns (ss_hot)
+     - 1.12 ns (ff_cold) to 2.89 ns (ss_hot)
    * - p1e falls ahead of p1
      - 0.5 ns
+     - 0.75 ns (ff_cold)
      - 0.74 ns (ff_cold)
+   * - Amplifying phase, p2 rising to clk rising
+     -
+     - 94.3 ns (ss_hot) to 96.8 ns (ff_cold)
+     - 44.3 ns (ss_hot) to 46.8 ns (ff_cold)
 
 Output-valid time. The output holds its amplified value until p2 falls. In the non-overlap gap
 after that the OTA runs open loop and the output jumps by up to 0.3 V, so a next stage must
-sample (open its sampling gate) within the output-valid time after clk rises:
+sample (open its sampling gate) within the output-valid time after clk rises. The delays are
+the same at both rates within 0.01 ns; the table gives the 5 MS/s run:
 
 .. list-table::
    :header-rows: 1
@@ -331,21 +355,21 @@ sample (open its sampling gate) within the output-valid time after clk rises:
      - The bench's next-stage gate opens after clk rises
      - Margin (row at least 0.3 ns)
    * - tt
-     - 1.18 ns
+     - 1.17 ns
      - 0.38 ns
-     - 0.80 ns
+     - 0.79 ns
    * - ss_hot
-     - 1.63 ns
+     - 1.60 ns
      - 0.51 ns
-     - 1.12 ns
+     - 1.10 ns
    * - ss_cold
-     - 1.49 ns
-     - 0.53 ns
-     - 0.96 ns
+     - 1.48 ns
+     - 0.52 ns
+     - 0.97 ns
    * - ff_cold
      - 0.87 ns
-     - 0.38 ns
-     - 0.49 ns
+     - 0.37 ns
+     - 0.50 ns
 
 Test mode
 ---------
@@ -412,7 +436,8 @@ Test procedure
 ~~~~~~~~~~~~~~
 
 1. Power-up. Hold rst_n low while the supply comes up, release it with clk running and wait
-   15 periods (3 us). The stage settles within 2.0 us of a 1 us supply ramp at every corner.
+   15 periods (3 us at 5 MS/s). The stage settles within 2.2 us of a 1 us supply ramp at every
+   corner.
 2. Gain. Set test_sel = 01, drive atp to 0.975 V and atn to 0.825 V (0.15 V differential about
    vcm), and raise test_en. Keep driving until F6, release both drivers between F6 and F7, and
    read atp - atn as in step 4. Repeat with atp at 0.825 V and atn at 0.975 V. The bus gain is
@@ -423,7 +448,7 @@ Test procedure
 4. Reading. Read the bus from 1 us after the sense edge (F6 in offset mode, F7 in force mode),
    and finish within 2 us of the first reading. The bus has settled well before, and the
    offset and force benches read it 0.6 us after the sense edge. Leakage into the held top
-   plates grows with temperature: at 125 C (ss_hot) the reading drifts 0.313 mV,
+   plates grows with temperature: at 125 C (ss_hot) the reading drifts 0.325 mV,
    input-referred, over those 2 us, against 0.5 mV allowed. At tt the hold bench read
    0.005 mV over the same time (``signoff sim signoff/tamset.toml hold --corner tt`` on the
    working tree over commit 8071f9e).
@@ -438,20 +463,20 @@ Expected readings and pass limits, from the force and offset benches on the extr
      - Expected
      - Pass limit
    * - reading in step 2, +0.15 V forced
-     - +590.7 mV (ss_hot) to +595.2 mV (ff_cold)
+     - +593.6 mV (ss_hot) to +596.1 mV (ff_cold)
      - none on its own
    * - bus gain, step 2
-     - 3.938 (ss_hot) to 3.968 (ff_cold)
-     - 3.909 to 4.016
+     - 3.957 (ss_hot) to 3.974 (ff_cold)
+     - 3.929 to 4.024
    * - input-referred offset, step 3
-     - within -5.53 to +5.22 mV (mean and 3 sigma of 30 mismatch samples at tt)
+     - within -4.11 to +4.03 mV (mean and 3 sigma of 30 mismatch samples at tt)
      - 15 mV in magnitude
 
 The bus reads less than the held output: the sense gates and the tester's 1 Mohm load the
-held stage, which drops the bus gain by 0.59% (ff_cold) to 1.28% (ss_hot) from the held gain.
+held stage, which drops the bus gain by 0.41% (ff_cold) to 0.77% (ss_hot) from the held gain.
 The pass limit on the bus gain is the specification's 3.96 to 4.04 reduced by that loss at its
-worst and least. Before the sense gates close, the held sample itself has a gain of 3.989 to
-3.992 (row test_force_gain), the closed-loop gain of normal operation.
+worst and least. Before the sense gates close, the held sample itself has a gain of 3.988 to
+3.990 (row test_force_gain), the closed-loop gain of normal operation.
 
 Behavioural model
 -----------------
@@ -467,17 +492,22 @@ per side, and the output and its error are differential::
 
     beta   = C2/(C1 + C2 + Cin + Cp)                       SC Noise Analysis
     C_Ltot = CL + C_cmfb + C_out + (1 - beta) C2           SC Noise Analysis
-    tau    = C_Ltot/(beta gm1)                             SC Noise Analysis
     G      = (1 + C1/C2)/(1 + 1/(A0 beta))                 Switched Capacitor Gain Stage
-    sinh(k e/2) = sinh(k e0/2) exp(-t/tau),  k = beta gm1/I_slew
+    s C_direct + sum s C_k/(1 + s tau_k) + beta gm1 exp(-s t_d) = 0,  tau = -1/s
+    sinh(k e/2) = sinh(k e0/2) exp(-t/tau),  k = C_Ltot/(I_slew tau)
     vn^2   = 2 kT/beta (1/C2 + alpha gamma/C_Ltot)         SC Noise Analysis
 
-The settling law takes each side's OTA current as I_slew tanh(gm1 v/I_slew), which the notes do
-not cover. The error e starts at the whole final value, since phase 1 shorts the outputs
-together, ramps at 2 I_slew/C_Ltot while it is well above the linear range and decays with tau
-inside it. The noise is an estimate, as is the noise bench's.
+The loop's time constant tau is taken at the slowest root of the second line, in which the
+OTA's excess phase at 10 MHz acts as a delay t_d and the CMFB and the next stage each load the
+output through a series resistance (branches C_k, tau_k). With no branch and no delay it is
+C_Ltot/(beta gm1) of section "SC Noise Analysis", which misses the transistors by up to 11%. The
+settling law takes each side's OTA current as I_slew tanh(gm v/I_slew), which the notes do not
+cover. The error e starts at the whole final value, since phase 1 shorts the outputs together,
+ramps at 2 I_slew/C_Ltot while it is well above the linear range and decays with tau inside
+it. The noise is an estimate, as is the noise bench's.
 
-Parameters at each corner, from the model bench of the run above (extracted core):
+Parameters at each corner, from the model bench of the run above (extracted core); doc/model.rst
+gives every parameter and how each is measured:
 
 .. list-table::
    :header-rows: 1
@@ -488,108 +518,63 @@ Parameters at each corner, from the model bench of the run above (extracted core
      - ss_cold
      - ff_cold
    * - gm1, mS
-     - 1.554
-     - 1.291
-     - 1.749
-     - 1.823
-   * - A0 to 0.7 V, dB
-     - 67.6
-     - 65.2
-     - 67.4
-     - 68.0
+     - 2.663
+     - 2.213
+     - 2.996
+     - 3.121
    * - I_slew, uA
-     - 98.2
-     - 97.7
-     - 95.6
-     - 98.8
+     - 169.5
+     - 168.3
+     - 165.7
+     - 171.2
    * - Cin, pF
-     - 0.254
-     - 0.247
-     - 0.260
-     - 0.261
-   * - C_out, pF
-     - 0.107
-     - 0.116
-     - 0.112
-     - 0.100
-   * - CL, pF
-     - 1.472
-     - 1.601
-     - 1.528
-     - 1.351
-   * - C_cmfb, pF
-     - 0.340
-     - 0.376
-     - 0.370
-     - 0.303
-   * - C1 / C2, pF
-     - 1.567 / 0.522
-     - 1.759 / 0.587
-     - 1.759 / 0.587
-     - 1.386 / 0.462
-   * - Cp, pF
-     - 0.038
-     - 0.038
-     - 0.038
-     - 0.037
+     - 0.445
+     - 0.432
+     - 0.455
+     - 0.458
    * - C_Ltot, pF
      - 2.327
-     - 2.548
-     - 2.467
-     - 2.116
+     - 2.555
+     - 2.485
+     - 2.111
    * - beta
-     - 0.2195
-     - 0.2230
-     - 0.2219
-     - 0.2153
+     - 0.2012
+     - 0.2064
+     - 0.2048
+     - 0.1952
    * - tau, ns
-     - 6.82
-     - 8.85
-     - 6.36
-     - 5.39
+     - 4.07
+     - 5.58
+     - 4.22
+     - 3.09
    * - alpha gamma
-     - 4.69
-     - 5.00
-     - 4.52
-     - 4.43
-   * - C2 and C1 switch on-resistance, ohm
-     - 167
-     - 230
-     - 297
-     - 116
+     - 4.66
+     - 4.97
+     - 4.49
+     - 4.41
    * - gain G
-     - 3.9916
-     - 3.9894
-     - 3.9916
-     - 3.9917
-   * - noise, uV rms (estimate)
-     - 385
-     - 425
-     - 320
-     - 357
-   * - error at 90 ns, model / transistors, % of 1.4 V
-     - -0.1054 / -0.1145
-     - -0.1349 / -0.1460
-     - -0.1048 / -0.1093
-     - -0.1041 / -0.1146
-   * - error at 45 ns, model / transistors, % of 1.4 V
-     - -0.1915 / -0.1753
-     - -0.4991 / -0.5023
-     - -0.1623 / -0.1709
-     - -0.1202 / -0.1241
+     - 3.9910
+     - 3.9887
+     - 3.9911
+     - 3.9910
+   * - sampled noise, uV rms (estimate)
+     - 402
+     - 441
+     - 332
+     - 375
 
-The model's error 90 ns into the amplifying phase agrees with the transistors' within 0.0111%
-of full scale (row model_agreement, at most 0.05%). At 90 ns the transistors have settled to a
-few ppm, so that row tests the static error alone. The row model_agreement_45ns holds the same
-difference 45 ns into the phase to at most 0.04% of full scale, and is met within 0.0162%. A
-model with half the true slewing current misses that bound at tt, ss_hot and ss_cold (it
-differs by 0.059% and more), and one with half the true gm1 misses it at every corner (0.81%
-and more), so the bound tests the settling too. The 10 MS/s figures of the model are published
-only where the 45 ns row holds.
+The model's error 90 ns into the amplifying phase agrees with the transistors' within 0.0215%
+of full scale (row model_agreement, at most 0.05%), and 45 ns into it within 0.0241% (project
+row model_agreement_45ns, at most 0.04%). Both times fall after the stage has settled, so the
+project row model_agreement_20ns compares the two 20 ns into the phase, where the stage still
+slews at the slow corners, and holds them within 0.038% (ss_cold) against a bound of 0.06%. A
+model with half the true slewing current differs there by 0.100% (ff_cold) to 0.80% (ss_hot),
+and one with half the true gm1 by 2.3% and more, so the bound tests both.
 
 The model's records are too long for CI. ``make model-records`` on the working tree at commit
-ddc82cf (model bench parameters of that run, extracted core; doc/model.rst gives each record in
-full) gave these figures, all from the model except the transistors' 45 ns column:
+0bd321b (model bench parameters of that run, extracted core, the same as those of the run
+above; doc/model.rst gives each record in full) gave these figures, all from the model except
+the transistors' columns:
 
 .. list-table::
    :header-rows: 1
@@ -600,29 +585,30 @@ full) gave these figures, all from the model except the transistors' 45 ns colum
      - ss_cold
      - ff_cold
    * - error at 90 ns for +-175 mV input, % of 1.4 V
-     - -+0.105
-     - -+0.135
-     - -+0.105
-     - -+0.104
+     - -+0.113
+     - -+0.141
+     - -+0.112
+     - -+0.113
    * - largest departure from a straight line, % of 1.4 V
-     - 0.0019
-     - 0.0068
-     - 0.0021
-     - 0.0011
+     - 0.0020
+     - 0.0071
+     - 0.0022
+     - 0.0012
    * - gain spread over 1,000 draws of the MIM units, 3 sigma
      - 0.057%
      - 0.057%
      - 0.057%
      - 0.057%
-   * - settling at 10 MS/s, error 45 ns into phase 2, model / transistors, % of final value
-     - 0.173 / 0.129
-     - 0.735 / 0.716
-     - 0.115 / 0.118
-     - 0.032 / 0.021
+   * - settling, error 45 ns into phase 2, model / transistors, % of final value
+     - 0.0020 / 0.0017
+     - 0.0366 / 0.0428
+     - 0.0030 / 0.0020
+     - 0.0001 / 0.0064
 
-The noise against temperature rises from 325.5 uV at -40 C to 425.3 uV at 125 C with the high
-capacitors and from 356.8 to 466.3 uV with the low ones (curve above). At 10 MS/s the stage
-misses the stretch row's 0.1% at tt, ss_hot and ss_cold, as the transistors do.
+The noise against temperature rises from 337.4 uV at -40 C to 441.0 uV at 125 C with the high
+capacitors and from 374.5 to 489.4 uV with the low ones (curve above). Settled to 0.05% within
+45 ns at every corner, the stage meets the stretch row and runs at 10 MS/s, and the model
+agrees with it there.
 
 Test-mode logic
 ---------------
@@ -651,7 +637,8 @@ own by two command benches of signoff/tamset.toml:
      - 0
    * - flow
      - the kit's stock OpenROAD flow (sky130hd), CORNERS = slow fast
-       (sky130_fd_sc_hd__ss_n40C_1v60, sky130_fd_sc_hd__ff_n40C_1v95), 5% derate, 200 ns clock
+       (sky130_fd_sc_hd__ss_n40C_1v60, sky130_fd_sc_hd__ff_n40C_1v95), 5% derate, 100 ns clock
+       (10 MS/s, the faster rate)
      - 0 routing violations, setup slack 8.96 ns, hold slack 0.26 ns
      - 0 violations, no negative slack
 
@@ -670,7 +657,7 @@ Layout
 
 The OTA, the CMFB and the capacitor array are drawn in Magic from the kit's device
 generators, one Tcl script a block under layout/. Each has its own configuration of kind
-analog, which at commit f9cd1c3 passed DRC, LVS and its row on the extracted block at all four
+analog, which at commit 3c0c993 passed DRC, LVS and its row on the extracted block at all four
 corners (``signoff run`` of each):
 
 .. list-table::
@@ -681,9 +668,11 @@ corners (``signoff run`` of each):
      - Matching
      - Row on the extracted block
    * - tamset_ota
-     - 62.7 x 61.1 um
-     - input pair interdigitated in common centroid with end dummies and a guard ring,
-       sources and sinks each in one matched row
+     - 61.5 x 75.0 um
+     - input pair interdigitated in common centroid (28 fingers) between the NMOS cascodes,
+       with end dummies and a guard ring; sinks and tail in rows of 34 fingers, the fixed and
+       cmc sink halves interleaved about the row centre; PMOS sources in two mirrored rows of
+       34 fingers
      - open-loop gain at the terminals with the outputs at vcm: 66.6 dB at worst (ss_hot),
        limit 66 dB
    * - tamset_cmfb
@@ -701,8 +690,9 @@ corners (``signoff run`` of each):
 
 The extracted array is about 4.5% above the schematic in each capacitor (Magic extracts about
 22.5 fF between the plates of each unit besides the MIM device), which leaves the ratio
-unchanged. The plots are from ``make layout-plots`` (flow/layout_png.py), the CMFB at commit
-f9cd1c3 and the OTA and array at commit 3e5c52b, whose layouts are unchanged since.
+unchanged. The plots are from ``make layout-plots`` (flow/layout_png.py), the OTA at commit
+f1466c8, the CMFB at commit f9cd1c3 and the array at commit 3e5c52b, whose layouts are
+unchanged since.
 
 .. image:: plots/layout_ota.png
 

@@ -461,3 +461,36 @@ the start-up bench had found. With Gear integration the same copy read 0.008 mV,
 deck now uses Gear at both rates. Its SFDR at ff_cold and 10 MS/s then read 75.1 dB, with the
 largest spur in bin 14 beside the tone, where the trapezoidal run read 76.4 dB at 5 MS/s with
 the third harmonic largest.
+
+Start-up read during the supply ramp
+------------------------------------
+
+In the full run at commit ab422f2 the start-up bench gave no value at ss_hot: p2 rose for 5 ns
+at 0.52 us, while the 1 us supply ramp stood near 0.9 V, and the post step stopped because p2
+fell before the next clk edge. Below about 1.1 V the phases are not defined, so the post step
+now reads only the amplifying phases that start after the ramp. Start-up then reads 2.2 us at
+ss_hot and 2.0 to 2.2 us elsewhere.
+
+Held common mode at the crossings
+---------------------------------
+
+``make crossings`` at commit 83b7fd0, every block schematic, missed noise_op_common_mode: held
+phase 2 sat 6.23 mV below vcm at slow_cold and held phase 1 5.29 mV above it at
+fast_high_passives. slow_cold has the process, supply, temperature and passives of the lock's
+ss_cold, where the extracted core reads 1.61 mV (phase 2) and 1.89 mV (phase 1). The held
+common mode therefore moves by about 4.6 mV between the OTA's schematic and its extracted
+layout, which the DC balance of the mirrors cannot explain, so the charge moved at the phase
+edges must set it. The miss is listed in signoff/pending and not yet mended.
+
+CI time with the scaled OTA
+---------------------------
+
+The stage configuration took 2508 s alone at commit ab422f2 (``signoff run
+signoff/tamset.toml``, eight runs side by side), where the whole CI of the design before had
+taken 1043 s. The same settle deck at tt took 105 s against 68 s at commit 4d7ad88 (two runs
+side by side), because Magic extracts the redrawn OTA as 260 transistors where it found 154,
+and the stage's other cost is the 0.25 ns step of the stage deck and the four 10 MS/s benches.
+The 10 MS/s SFDR row now runs at tt and ff_cold, and ``make sfdr10`` records the other two
+corners; the project rows run in the order written, the longest first. The CI time is still
+above the 30 minutes aimed at, and the runs that could be shortened (the pre-rolls of the
+offset and start-up benches) are left as they are.

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was designed, and a second reading of the plan and
 the specification added D1 and D2. The first whole-stage schematic was reviewed in turn (V1
-to V6), and then the plan for the drawn core, the model and the logic (W1 to W5). Each row
-gives the failing case, its severity, the fix and the test or run that covers it now.
+to V6), then the plan for the drawn core, the model and the logic (W1 to W5), and last the
+landed design with the plan for 10 MS/s (Y1 to Y13). Each row gives the failing case, its
+severity, the fix and the test or run that covers it.
 
 Results are from ``signoff run signoff/tamset.toml`` at commit 8f65095, in which the OTA,
 the CMFB and the capacitor array are simulated from their layouts, extracted by Magic with
@@ -13,7 +14,13 @@ capacitance only, and every other block from its schematic with its estimated wi
 from ``signoff run signoff/tamset.toml`` at commit f9cd1c3, and row V1 from the held benches
 at commit 9e02877, after the CMFB's dummies and the held decks' step limit changed. Figures marked "schematic"
 are from signoff/tamset_devices.toml, which keeps every block schematic: its ota and
-ota_offset benches at commit 03a839e, its held deck at commit ef23418.
+ota_offset benches at commit 03a839e, its held deck at commit ef23418. These rows describe the
+design before the OTA was scaled for 10 MS/s.
+
+Rows Y1 to Y13 are from ``signoff run signoff/tamset.toml`` at commit 3c0c993, with the OTA
+redrawn at its new sizes and the CMFB and the array extracted as before, and from
+``signoff run signoff/tamset_devices.toml`` at the same commit for the schematic rows. Rows
+that name another run are from that run.
 
 .. list-table::
    :header-rows: 1
@@ -217,10 +224,10 @@ ota_offset benches at commit 03a839e, its held deck at commit ef23418.
      - A circuit fault planted in a drawn block changes nothing that the stage simulates.
      - serious
      - The fault that moves the model goes into a block that stays schematic.
-     - tests/faults/bias_tail_half_current.patch halves the source that feeds the tail and
-       sink gate level in the bias block. signoff/tamset_devices.toml catches it by ota_gm1
-       (0.816 mS at ss_hot, limit 0.96 mS). It moves the model's gm1 from 1.554 to 0.948 mS
-       and I_slew from 98.2 to 51.6 uA at tt (doc/model.rst names the run).
+     - The first bias fault halved the source that feeds the tail and sink gate level in the
+       bias block. signoff/tamset_devices.toml caught it by ota_gm1 (0.816 mS at ss_hot, limit
+       0.96 mS), and it moved the model's gm1 from 1.554 to 0.948 mS and I_slew from 98.2 to
+       51.6 uA at tt. Y4 gives the fault that replaced it.
    * - W3
      - At 90 ns the transistors have settled, so model agreement there compares static gain
        error only.
@@ -246,3 +253,106 @@ ota_offset benches at commit 03a839e, its held deck at commit ef23418.
      - logic bench: 0 failures over 481 tests and 0 unknown outputs (rows logic_bench and
        logic_reset); tests/test_rtl.py fails on any initial value in rtl/. The planted fault
        (hold flag on the rising edge of clk) is caught by logic_bench.
+   * - Y1
+     - The load of the OTA at ss_hot is 2.55 pF where the first budget took 1.88 pF, so tau is
+       8.85 ns and the stretch row reads 0.716% at 45 ns; clocked at 10 MS/s the stage reads
+       0.80% where clk rises at ss_hot.
+     - serious
+     - The output switches lightened (C2 switch 28/0.35 at 464 ohm at ss_cold, output short
+       9/0.35), the OTA scaled by 1.7 in current and width, the bias ratios with it.
+     - settling_45ns met at every corner (0.043% at worst, ss_hot). At 10 MS/s: settling where
+       clk rises 0.049% at worst (ss_hot), sample error 0.17% (ss_hot), SFDR 75.1 dB at worst
+       (ff_cold; 75.5 and 80.0 dB at ss_hot and ss_cold from make sfdr10), power 1.35 mW at
+       tt. The model bench reads gm1 2.21 mS, I_slew 168 uA and C_Ltot 2.555 pF at
+       ss_hot.
+   * - Y2
+     - At 10 MS/s the amplifying phase ends 44 ns after p2 rises at ss_hot, before a 45 ns read.
+     - serious
+     - The 10 MS/s settling row reads where clk rises.
+     - settle bench at 100 ns, every corner: the phase from p2 rising to clk rising lasts
+       44.3 ns at ss_hot, and settling_10msps reads there.
+   * - Y3
+     - Halving the CMFB's Cs repeats the slow common-mode loop, and scaled sinks would put
+       0.95 pF of gate on cmc.
+     - serious
+     - The CMFB stays as built and the cmc sink halves keep five units. Only the fixed halves
+       grow (twelve units).
+     - cmfb_correction_share 0.653 to 0.655 (signoff/tamset_cmfb.toml), the startup row
+       (2.2 us at worst, tt and ss_hot), and the settled checks at every record start.
+   * - Y4
+     - Both circuit faults stop being caught once their blocks are drawn, and the bias fault
+       (0.82 mS) passes a gm1 floor of 0.96 mS.
+     - serious
+     - ota_gm1 rises to 2.14 mS. The old bias slip (half the source of vbn) now takes the OTA
+       out of saturation, so the fault is the reference diode at twice the unit, which the
+       OTA survives at half current. The faults of drawn blocks come with the drawing of the
+       switch and bias blocks.
+     - signoff/tamset_devices.toml catches the bias fault by ota_gm1 (1.33 mS at ss_hot); the
+       model bench then reads gm1 1.50 mS and I_slew 82 uA at tt. Open: the switch and bias
+       blocks are still schematic, so both circuit faults still patch schematics.
+   * - Y5
+     - Half the slewing current moves the 45 ns agreement by 0.008% at ss_hot, inside its
+       bound.
+     - serious
+     - The model's time constant now includes the OTA's excess phase and the output loads'
+       series resistance, and a project row compares model and transistors 20 ns into phase 2
+       (at 25 ns ff_cold has settled to the model's static difference).
+     - model_agreement_20ns, bound 0.06%: the model reads 0.038% at worst (ss_cold), half the
+       slewing current 0.100% (ff_cold) to 0.80% (ss_hot), half the gm1 2.3% or more.
+   * - Y6
+     - The noise probe and the hold referral use the budget's Cin of 0.27 pF.
+     - minor
+     - The noise and hold decks measure Cin at their own held point.
+     - noise deck prints cin_pf (0.43 pF at ss_hot) and the noise row reads 466 uV;
+       hold_drift 0.325 mV at ss_hot.
+   * - Y7
+     - The measurement code fixes the period, record and sample count, so a 10 MS/s deck stops.
+     - minor
+     - Period, record and count taken from the deck.
+     - tests/test_post.py at both rates; every 10 MS/s row.
+   * - Y8
+     - During a 50 us supply ramp at ss_cold p1 and p2 overlap for a few nanoseconds.
+     - minor
+     - None in the circuit. The datasheet states that the phases are defined from the end of
+       the supply ramp, and the start-up bench reads from the end of its ramp.
+     - startup row, 2.2 us at worst (tt, ss_hot). A p2 pulse during the 1 us ramp at ss_hot had
+       stopped the post step before it read from the end of the ramp.
+   * - Y9
+     - A post step sees a deck parameter only when a row sets it, so a post that reads the
+       period as a parameter fails every 5 MS/s row.
+     - serious
+     - Each transient deck prints clock_period_ns, and the post checks it against the clk
+       edges of its record.
+     - every stage row at both rates; a test with a disagreeing record and one with no line.
+   * - Y10
+     - The 10 MS/s power row needs the power deck to take the period.
+     - serious
+     - The power deck takes it.
+     - power_10msps, 1.35 mW at tt (design target 1.5 mW).
+   * - Y11
+     - Scaled fixed halves with unchanged cmc halves leave cmc 20 to 40 mV high.
+     - serious
+     - The fixed halves take the whole rise (tail 34 units, fixed halves 12, cmc halves 5).
+       The held common mode still read 5.3 to 6.5 mV below vcm in phase 2 at ff_cold, and
+       vcmref is now set 2 mV low by a 2% wider replica unit.
+     - loop_op_common_mode and noise_op_common_mode: 4.45 mV at worst (ss_hot, phase 1) and
+       4.17 mV (ff_cold, phase 2); common-mode phase margin 95.0 degrees at worst;
+       held_op_saturation 60.3 mV at worst (ff_cold, schematic). Open: with every block
+       schematic the crossings miss the 5 mV at slow_cold (6.23 mV) and fast_high_passives
+       (5.29 mV), listed in signoff/pending.
+   * - Y12
+     - Resized netlists leave the fault patches stale.
+     - serious
+     - Patches made again against the resized netlists.
+     - every [[fault]] caught in CI: the C2-switch and logic faults in signoff/tamset.toml,
+       the array's layout fault in signoff/tamset_caps.toml and the bias fault in
+       signoff/tamset_devices.toml.
+   * - Y13
+     - Drawing the switch block adds wire load on the plates and outputs, which the sizing
+       did not carry.
+     - serious
+     - Sized with 25 fF on tp, tn, b1p, b1n, b2p, b2n and each output, aiming at 0.07% where
+       clk rises at ss_hot and 1.15 ns of non-overlap at ff_cold.
+     - 0.049% at ss_hot. The non-overlap reads 1.13 ns at ff_cold, 0.02 ns short of the aim,
+       with 2.92 ns at ss_hot, so the gap range is nearly used up at both ends (design note "Non-overlap after the output
+       switches were lightened").

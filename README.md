@@ -1,7 +1,8 @@
 # Tamset
 
 Tamset is a fully differential switched-capacitor gain stage for SKY130 with a gain of 4.00,
-clocked at 5 MS/s from a 1.7 to 1.9 V supply over -40 to 125 C. It is the first stage of the
+clocked at 5 or 10 MS/s from a 1.7 to 1.9 V supply over -40 to 125 C, with the same pins and
+bias at both rates. It is the first stage of the
 sensor channel of an industrial and automotive data-acquisition chip. The gain is set by the
 ratio of MIM capacitors (1 + C1/C2, C1 = 1.5 pF and C2 = 0.5 pF per side), so it does not drift
 with poly resistors, and its sampled noise follows kT/C. A test mode lets a production tester
@@ -30,54 +31,59 @@ inject no signal-dependent charge.
 
 ## Results
 
-Every figure below is from `signoff run signoff/tamset.toml` at commit f9cd1c3, in which the
-OTA, the CMFB and the capacitor array are simulated from their layouts, extracted by Magic
-with capacitance only, and the bias, switches, clock generator, test multiplexer and logic from
-their schematics with estimated wire loads (marked "extracted core"). The phase margins and the
-noise are from `signoff sim` of the loop, noise and test_loop benches at each corner at commit
-9e02877, after the held decks' step limit changed. The model rows compare the behavioural model
-with the extracted core. Limits are the specification's, and rows marked (project) are the
-project's own.
+Every figure below is from `signoff run signoff/tamset.toml` at commit 3c0c993, in which the
+OTA (redrawn at its 10 MS/s sizes), the CMFB and the capacitor array are simulated from their
+layouts, extracted by Magic with capacitance only, and the bias, switches, clock generator, test
+multiplexer and logic from their schematics with estimated wire loads (marked "extracted
+core"). The 10 MS/s SFDR at ss_hot and ss_cold is from `make sfdr10` at the same commit. The
+model rows compare the behavioural model with the extracted core. Limits are the
+specification's, and rows marked (project) are the project's own, the 10 MS/s rows among them.
 
 | Figure | Source | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| sample error against 4.00 x input, % of 1.4 V | extracted core | 1 | 0.095 | 0.134 | 0.084 | 0.109 |
-| settling error at 90 ns, 1.4 Vpp step, % | extracted core | 0.1 | 0.0030 | 0.0012 | 0.0056 | 0.0021 |
-| settling error at 45 ns (stretch, gates nothing), % | extracted core | 0.1 | 0.119 | 0.716 | 0.118 | 0.021 |
-| closed-loop gain, V/V | extracted core | 3.96 to 4.04 | 3.992 | 3.990 | 3.994 | 3.991 |
-| gain, 30 mismatch samples, V/V | extracted core | 3.96 to 4.04 | 3.9897 to 3.9934 | | | |
-| phase margin, differential loop, degrees | extracted core | 55 | 88.0 | 89.6 | 91.9 | 86.8 |
-| phase margin, common-mode loop, lower held phase, degrees | extracted core | 55 | 88.3 | 87.1 | 87.7 | 90.2 |
-| phase margins in test mode, differential / common mode, degrees | extracted core | 55 | 105.3 / 105.6 | 113.2 / 114.6 | 131.7 / 129.5 | 99.7 / 99.5 |
-| sampled output noise, estimate, uV rms | extracted core | 600 at ss_hot | 390 | 443 | 339 | 352 |
-| SFDR, 1.4 Vpp at 507.8 kHz, dB | extracted core | 60 | 77.1 | 81.9 | 79.4 | 74.5 |
-| input-referred offset, mean and 3 sigma of 30 samples, mV | extracted core | 15 | -5.53 to +5.22 | | | |
-| power, clocks running, mW | extracted core | 4.5 at tt | 0.835 | | | |
-| start-up from a 1 us supply ramp, us | extracted core | 10 | 2.0 | 2.0 | 2.0 | 1.8 |
-| output valid after clk rises (p2 falls), ns | extracted core | | 1.18 | 1.63 | 1.49 | 0.87 |
-| held test-bus drift over 2 us at 125 C, input-referred, mV (project) | extracted core | 0.5 | | 0.313 | | |
-| gain of the sample held in force mode (project) | extracted core | 3.96 to 4.04 | 3.991 | 3.989 | 3.990 | 3.992 |
-| model against transistors at 90 ns, % of 1.4 V | model, extracted core | 0.05 | 0.009 | 0.011 | 0.004 | 0.010 |
-| model against transistors at 45 ns, % of 1.4 V (project) | model, extracted core | 0.04 | 0.016 | 0.003 | 0.009 | 0.004 |
+| sample error against 4.00 x input, % of 1.4 V | extracted core | 1 | 0.108 | 0.148 | 0.095 | 0.124 |
+| sample error at 10 MS/s, % of 1.4 V (project) | extracted core | 1 | 0.110 | 0.173 | 0.099 | 0.125 |
+| settling error at 90 ns, 1.4 Vpp step, % | extracted core | 0.1 | 0.0017 | 0.0002 | 0.0026 | 0.0025 |
+| settling error at 45 ns (stretch), % | extracted core | 0.1 | 0.0017 | 0.043 | 0.0020 | 0.0064 |
+| settling error where clk rises at 10 MS/s, % (project) | extracted core | 0.1 | 0.0042 | 0.049 | 0.0061 | 0.0024 |
+| closed-loop gain, V/V | extracted core | 3.96 to 4.04 | 3.991 | 3.989 | 3.993 | 3.990 |
+| gain, 30 mismatch samples, V/V | extracted core | 3.96 to 4.04 | 3.988 to 3.993 | | | |
+| phase margin, differential loop, degrees | extracted core | 55 | 86.3 | 88.5 | 90.8 | 84.7 |
+| phase margin, common-mode loop, lower held phase, degrees | extracted core | 55 | 97.3 | 95.0 | 96.8 | 98.1 |
+| phase margins in test mode, differential / common mode, degrees | extracted core | 55 | 114.0 / 105.5 | 127.4 / 114.0 | 129.9 / 126.0 | 104.8 / 99.8 |
+| sampled output noise, estimate, uV rms | extracted core | 600 at ss_hot | 409 | 466 | 363 | 368 |
+| SFDR, 1.4 Vpp, bin 13 of 128, dB | extracted core | 60 | 89.0 | 77.6 | 82.4 | 77.2 |
+| SFDR at 10 MS/s, bin 13 of 128, dB (project) | extracted core | 60 | 82.5 | 75.5 | 80.0 | 75.1 |
+| input-referred offset, mean and 3 sigma of 30 samples, mV | extracted core | 15 | -4.11 to +4.03 | | | |
+| power, clocks running, 5 MS/s / 10 MS/s, mW | extracted core | 4.5 at tt | 1.33 / 1.35 | | | |
+| start-up from a 1 us supply ramp, us | extracted core | 10 | 2.2 | 2.2 | 2.0 | 2.0 |
+| output valid after clk rises (p2 falls), ns | extracted core | | 1.17 | 1.60 | 1.48 | 0.87 |
+| held common mode, worse phase, from vcm, mV (project) | extracted core | 5 | 2.33 | 4.45 | 1.89 | 4.17 |
+| held test-bus drift over 2 us at 125 C, input-referred, mV (project) | extracted core | 0.5 | | 0.325 | | |
+| gain of the sample held in force mode (project) | extracted core | 3.96 to 4.04 | 3.990 | 3.988 | 3.989 | 3.990 |
+| model against transistors at 90 ns, % of 1.4 V | model, extracted core | 0.05 | 0.018 | 0.022 | 0.013 | 0.017 |
+| model against transistors at 20 ns, % of 1.4 V (project) | model, extracted core | 0.06 | 0.022 | 0.027 | 0.038 | 0.019 |
 | test-mode logic: testbench failures, unknown outputs after reset | RTL in Icarus | 0, 0 | 0, 0 | | | |
-| test-mode logic: routing violations, setup and hold slack, ns | OpenROAD, slow and fast | 0, >= 0, >= 0 | 0, 8.96, 0.26 | | | |
+| test-mode logic: routing violations, setup and hold slack at a 100 ns clock, ns | OpenROAD, slow and fast | 0, >= 0, >= 0 | 0, 8.96, 0.26 | | | |
 
 The noise limit and the power limit hold at the corner named. The noise at the other corners
-is printed by the same bench and gates nothing. The OTA's device-level rows (open-loop gain,
-headroom, gm1, offset) are from the schematic in `signoff run signoff/tamset_devices.toml`,
-and each drawn block has its own configuration with DRC, LVS and one row on the extracted
-block (signoff/tamset_ota.toml, tamset_cmfb.toml, tamset_caps.toml); the datasheet gives
-their figures. The crossings of the specification's ranges are recorded in the document Crossings (doc/).
-The behavioural model (tamset/model.py) is compared with the transistors at every corner by
-the model bench, and the test-mode logic is signed off on its own by the logic bench (Icarus
-testbench and reset test) and the flow bench (the kit's stock OpenROAD flow). signoff/pending,
-which CI prints, is empty: every row of the specification is built and met, and the one row
-that misses, settling in 45 ns, is a stretch row that gates nothing.
+is printed by the same bench and gates nothing. The stage settles to 0.1% within 45 ns at every
+corner, so the same block, pins and bias serve 5 and 10 MS/s. The OTA's device-level rows
+(open-loop gain, headroom, gm1 of at least 2.14 mS, offset) are from the schematic in
+`signoff run signoff/tamset_devices.toml`, and each drawn block has its own configuration with
+DRC, LVS and one row on the extracted block (signoff/tamset_ota.toml, tamset_cmfb.toml,
+tamset_caps.toml); the datasheet gives their figures. The crossings of the specification's
+ranges are recorded in the document Crossings. The behavioural model (tamset/model.py) is
+compared with the transistors at every corner by the model bench, and the test-mode logic is
+signed off on its own by the logic bench (Icarus testbench and reset test) and the flow bench
+(the kit's stock OpenROAD flow). signoff/pending, which CI prints, holds one item: with every
+block schematic, the held common mode misses its 5 mV at two crossings of the specification's
+ranges (6.23 mV at slow_cold), while the extracted core meets it at the lock corners.
 
 Layout of the drawn core (Magic, from the kit's device generators; plots by
 `make layout-plots`):
 
-| OTA, 62.7 x 61.1 um | CMFB, 45.5 x 27.1 um | capacitor array, 124.4 x 102.7 um |
+| OTA, 61.5 x 75.0 um | CMFB, 45.5 x 27.1 um | capacitor array, 124.4 x 102.7 um |
 |---|---|---|
 | ![OTA](doc/plots/layout_ota.png) | ![CMFB](doc/plots/layout_cmfb.png) | ![array](doc/plots/layout_caps.png) |
 
@@ -93,9 +99,10 @@ Two commands do everything on a fresh machine with the tools below, from a clone
 `.ci/run` installs the Debian and Python packages that the project uses and then runs
 `make test`, which synthesises the test-mode logic, draws the core with `make layout`, runs the
 measurement tests with pytest and then `signoff run` on every configuration in signoff/.
-`make` alone synthesises the test-mode logic into build/tamset_logic.spice. Three longer runs
-stay outside CI. Two are recorded in the document Crossings: `make crossings` (the crossings of
-the specification's ranges) and `make sfdr61` (SFDR with the tone in bin 61 of 128). The third,
+`make` alone synthesises the test-mode logic into build/tamset_logic.spice. Four longer runs
+stay outside CI. Three are recorded in the document Crossings: `make crossings` (the crossings
+of the specification's ranges), `make sfdr61` (SFDR with the tone in bin 61 of 128) and
+`make sfdr10` (SFDR at 10 MS/s at ss_hot and ss_cold, the corners that CI leaves out). The fourth,
 `make model-records` (the model's linearity, noise against temperature, gain spread and
 settling at 10 MS/s), is recorded in the document Behavioural model, and `make model-plots`
 draws its two datasheet curves from that run.
