@@ -1,9 +1,9 @@
 .subckt tamset_ota vdd vss inp inn outp outn cmc vbn vbnc vbp vbpc
 
 * input pair
-* gm/id 16 at 170u for 2.2 mS at ss_hot, 73 um2 each for offset
+* 170u, gm1 2.3 mS at ss_hot (floor 2.14 for 5.6 ns), 73 um2 each for offset
 xm1 foldn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=98 l=0.75 nf=14 ad=28.42 as=28.42 pd=106.12 ps=130.62
-* gm/id 16 at 170u for 2.2 mS at ss_hot, 73 um2 each for offset
+* 170u, gm1 2.3 mS at ss_hot (floor 2.14 for 5.6 ns), 73 um2 each for offset
 xm2 foldp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=98 l=0.75 nf=14 ad=28.42 as=28.42 pd=106.12 ps=130.62
 
 * tail

@@ -17,7 +17,7 @@ xin2nn b2n p1 sin vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=
 xin2pn b2n p1b sin vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xin2pp
 
 * output reset
-xshortn outp p1 outn vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.35 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ 1.5 kohm, under 2 ns into the loads, small for the output load; odd nf keeps outp and outn equal
+xshortn outp p1 outn vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.35 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ 1.6 kohm at ss_cold, about 1.5 ns across the outputs' load, small so it adds little to it; odd nf keeps outp and outn equal
 xshortp outp p1b outn vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ equal to the nfet
 
 * c1 bottom plates together
