@@ -417,7 +417,7 @@ The smaller C2 and output-short switches load p1 and p2 less, so the phases swit
 the gap shrinks (same runs as above). Read with the 0.25 ns step, release inverters of 1.65 um gave 1.29 ns at
 ff_cold but 3.19 ns at ss_hot, over the 3 ns of stage_nonoverlap_max, since the gap grows by a
 factor of about 2.5 from ff_cold to ss_hot. With 1.55 um the stage reads 1.13 ns (ff_cold) and
-2.91 ns (ss_hot). The two ends of the range leave only 0.1 to 0.15 ns each, and the 1.15 ns
+2.92 ns (ss_hot) in ``signoff run signoff/tamset.toml`` at commit 3c0c993. The two ends of the range leave only 0.1 to 0.15 ns each, and the 1.15 ns
 aimed at for the drawing of the switch block is missed by 0.02 ns.
 
 Held output common mode of the scaled OTA
@@ -431,7 +431,8 @@ signoff/tamset.toml loop|noise --corner CORNER`` at commit 3254b19). The cmc hal
 moves cmc, and the output common mode with it, 1.7 times as far. The vcmref replica unit in
 the bias block is now 2% wider (5.1 um), which sets vcmref about 2 mV lower and lifts the
 output common mode by about 2.3 mV in both phases. With it the worse held phase reads 4.17 mV
-at ff_cold (phase 2) and 4.34 mV at ss_hot (phase 1). A unit 2.6% wider (5.13 um) stopped the
+at ff_cold (phase 2) and 4.45 mV at ss_hot (phase 1) in ``signoff run signoff/tamset.toml`` at
+commit 3c0c993. A unit 2.6% wider (5.13 um) stopped the
 held transient of the loop bench at ss_hot at its first time step, while 5.1 and 5.15 um ran,
 so the held decks' start remains fragile.
 
@@ -445,12 +446,14 @@ fall out of saturation. The OTA bench printed no figure, and the model bench sto
 operating points, so the fault no longer moved a model parameter. The fault is now the
 reference diode of the bias block at twice the unit width, which halves every mirror leg. The
 OTA keeps its balance at half current, and the model bench reads gm1 1.50 mS and I_slew 82 uA
-at tt, against 2.66 mS and 170 uA.
+at tt, against 2.66 mS and 170 uA (``signoff sim signoff/tamset.toml model --corner tt`` on a
+patched copy of commit ee4751a).
 
 Settled check read in the next stage's kick
 -------------------------------------------
 
-The SFDR bench at 10 MS/s and tt failed its settled check by reading 1.3 mV of common-mode shift
+The SFDR bench at 10 MS/s and tt (``signoff sim`` with the OTA schematic, on the measurement
+code's working copy of commit 41c22d2) failed its settled check by reading 1.3 mV of common-mode shift
 between two samples with the same input. Both were read where clk rises, where the next
 stage's sampling gates kick the output common mode by about 15 mV within 0.2 ns, so each
 reading depended on where the simulator placed its time points. The check now reads the
@@ -469,7 +472,7 @@ In the full run at commit ab422f2 the start-up bench gave no value at ss_hot: p2
 at 0.52 us, while the 1 us supply ramp stood near 0.9 V, and the post step stopped because p2
 fell before the next clk edge. Below about 1.1 V the phases are not defined, so the post step
 now reads only the amplifying phases that start after the ramp. Start-up then reads 2.2 us at
-ss_hot and 2.0 to 2.2 us elsewhere.
+tt and ss_hot and 2.0 us at ss_cold and ff_cold (run at commit 3c0c993).
 
 Held common mode at the crossings
 ---------------------------------
@@ -492,5 +495,6 @@ side by side), because Magic extracts the redrawn OTA as 260 transistors where i
 and the stage's other cost is the 0.25 ns step of the stage deck and the four 10 MS/s benches.
 The 10 MS/s SFDR row now runs at tt and ff_cold, and ``make sfdr10`` records the other two
 corners; the project rows run in the order written, the longest first. The CI time is still
-above the 30 minutes aimed at, and the runs that could be shortened (the pre-rolls of the
+above the 30 minutes aimed at (35.1 minutes for ``bash .ci/run`` on a clean clone at commit
+c9acc6e), and the runs that could be shortened (the pre-rolls of the
 offset and start-up benches) are left as they are.
