@@ -20,11 +20,17 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
-# each script changes into build/layout itself, so its top cell keeps its own name
-build/layout/%.gds: layout/%.tcl
+# each script changes into build/layout itself, so its top cell keeps its own name. The same
+# target extracts the drawn cell and joins its fingers into build/layout/CELL.spice, the netlist
+# that signoff simulates, so that a patched layout never runs against the netlist of a clean one.
+build/layout/%.gds: layout/%.tcl flow/extract.tcl flow/join_fingers.py netlist/%.spice
 	mkdir -p build/layout
+	rm -f $@ build/layout/$*.spice build/layout/$*.magic.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	test -s $@
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) flow/extract.tcl </dev/null > build/layout/$*.extract.log 2>&1 || { tail -20 build/layout/$*.extract.log; exit 1; }
+	test -s build/layout/$*.magic.spice
+	python3 flow/join_fingers.py netlist/$*.spice build/layout/$*.magic.spice build/layout/$*.spice
 
 build/tamset_logic.spice: rtl/tamset_test.sv flow/synth.tcl flow/logic_spice.py
 	mkdir -p build

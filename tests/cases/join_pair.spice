@@ -1,0 +1,2 @@
+.subckt join_pair vdd vss inp outp outn bias
+.ends
