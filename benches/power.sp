@@ -23,11 +23,15 @@ vinn vin_s vcm sin(0 -0.0875 {13/(128*clock_period)})
 .control
 set num_threads=1
 * ngspice's own sparse solver: KLU stalls in the first nanoseconds of the extracted core at tt
-save v(vdd) i(vdd)
+set wr_singlescale
+set wr_vecnames
+save v(vdd) i(vdd) v(clk)
 let period = @vperiod[dc]
 let period_ns = 1e9*period
 echo "clock_period_ns = $&period_ns"
 tran 0.1n 2u 0 1n
+let clk = v(clk)
+wrdata power.dat clk
 * whole periods at either rate, after a pre-roll of 1.2 us
 let supply_a = 1
 meas tran supply_a avg i(vdd) from=1.2u to=2u

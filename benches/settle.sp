@@ -8,8 +8,9 @@ tamset settling, 1.4 Vpp differential step, amplifying phase held for 2 us
 
 xdut vdd 0 vip vin vop von vcm iref clk rst_n test_en test_sel1 test_sel0 atp atn tamset
 
-* five periods and a half, then clk held low so the last amplifying phase lasts 2 us
-vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n {clock_period/2 - 0.2n} {clock_period} 6)
+* ten periods and a half, then clk held low so the last amplifying phase lasts 2 us; the
+* common mode takes about eight periods from the .ic values to settle within the post step's 1 mV
+vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n {clock_period/2 - 0.2n} {clock_period} 11)
 vperiod period 0 dc {clock_period}
 rperiod period 0 1meg
 vrst rst_s 0 pwl(0 0 50n 0 51n {vdd})
@@ -18,8 +19,8 @@ vsel1 sel1_s 0 0
 vsel0 sel0_s 0 0
 
 * -0.7 V of output until the step in the middle of phase 2, +0.7 V after it
-vinp vip_s vcm pwl(0 -0.0875 {4.75*clock_period} -0.0875 {4.75*clock_period + 1n} 0.0875)
-vinn vin_s vcm pwl(0 0.0875 {4.75*clock_period} 0.0875 {4.75*clock_period + 1n} -0.0875)
+vinp vip_s vcm pwl(0 -0.0875 {9.75*clock_period} -0.0875 {9.75*clock_period + 1n} 0.0875)
+vinn vin_s vcm pwl(0 0.0875 {9.75*clock_period} 0.0875 {9.75*clock_period + 1n} -0.0875)
 
 .ic v(xdut.cmc)={cmc_start} v(xdut.tp)=0.9 v(xdut.tn)=0.9 v(xdut.b1p)=0.9 v(xdut.b1n)=0.9
 
@@ -29,18 +30,20 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(vop) v(von) v(vip_s) v(vin_s) v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(clk)
+save v(vop) v(von) v(vip_s) v(vin_s) v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(clk) i(vdd)
 let period = @vperiod[dc]
 let period_ns = 1e9*period
 echo "clock_period_ns = $&period_ns"
-let stop = 5.5*period + 2.1u
+let stop = 10.5*period + 2.1u
 tran 0.1n $&stop 0 0.5n
 let vod = v(vop) - v(von)
 let vid = v(vip_s) - v(vin_s)
+let voc = (v(vop) + v(von))/2
+let isupply = -i(vdd)
 let p1 = v(xdut.p1)
 let p1e = v(xdut.p1e)
 let p2 = v(xdut.p2)
 let clk = v(clk)
-wrdata settle.dat vod vid p1 p1e p2 clk
+wrdata settle.dat vod vid voc isupply p1 p1e p2 clk
 .endc
 .end

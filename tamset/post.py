@@ -200,6 +200,14 @@ def stage():
     emit("cpu_s_per_us", transient_cpu_seconds(folder) / (table["time"][-1] * 1e6))
 
 
+def power():
+    """The deck measures the power itself; its clk record must run at the period it printed."""
+    folder = run_folder()
+    table = measure.read_table(folder / "power.dat", ["time", "clk"])
+    period = clock_period(folder, table, supply())
+    print(f"clk rises every {period * 1e9:g} ns, as printed")
+
+
 def clk_read_of_held_phase(table, vdd, period, edge):
     """Where clk would rise at the end of the held amplifying phase that starts at edge.
 
@@ -219,15 +227,22 @@ def clk_read_of_held_phase(table, vdd, period, edge):
     return read
 
 
+# clk period, counted from 0, in whose amplifying phase the settle deck's input steps; the two
+# whole periods before it show the stage settled
+SETTLE_STEP_PERIOD = 9
+
+
 def settle():
     folder = run_folder()
-    table = measure.read_table(folder / "settle.dat", ["time", "vod", "vid", "p1", "p1e", "p2", "clk"])
+    table = measure.read_table(folder / "settle.dat",
+                               ["time", "vod", "vid", "voc", "isupply", "p1", "p1e", "p2", "clk"])
     vdd = supply()
     period = clock_period(folder, table, vdd)
     edges = phase_edges(table, vdd)
     if edges["p2_rise"].size == 0:
         raise MeasurementError("no amplifying phase in the record")
     edge = edges["p2_rise"][-1]
+    settled_at_start(table, edges, (SETTLE_STEP_PERIOD - 2.5) * period, (SETTLE_STEP_PERIOD - 1.5) * period, period)
     final = measure.value_at(table["time"], table["vod"], table["time"][-1])[0]
     # the output of the last whole amplifying phase before the held one
     _, _, _, before = end_of_phase2_samples(table, edges, 0.0, edge - 0.75 * period)
@@ -259,7 +274,7 @@ COMMON_MODE_LEAD = 0.5e-9
 def settled_at_start(table, edges, start, again, period):
     """Output common mode and mean supply current at the record start against a later sample.
 
-    The later sample sees the same input, one whole record (sfdr) or one period (offset)
+    The later sample sees the same input, one whole record (sfdr) or one period (offset, settle)
     on, so what differs between the two is the stage still settling. The common mode is read
     just before clk rises: from the rise the next stage's sampling gates kick it by some 15 mV
     in 0.2 ns, and a reading on that edge follows where the simulator put its points (1.3 mV
@@ -495,7 +510,7 @@ def held():
 
 
 BENCHES = {"held": held, "stage": stage, "settle": settle, "gain": gain, "sfdr": sfdr, "offset": offset, "force": force,
-           "startup": startup, "noise": noise, "hold": hold}
+           "startup": startup, "noise": noise, "hold": hold, "power": power}
 
 
 def main(argv):

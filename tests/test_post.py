@@ -167,19 +167,23 @@ def test_a_log_missing_fails(run_in):
 
 # settle
 
-SETTLE_COLUMNS = ["time", "vod", "vid", "p1", "p1e", "p2", "clk"]
+SETTLE_COLUMNS = ["time", "vod", "vid", "voc", "isupply", "p1", "p1e", "p2", "clk"]
 SETTLE_TAU = 10e-9
 
 
-def settle_record(folder, period, stop=None):
-    """The settle deck's record: six clk pulses, then clk low and the last amplifying phase held,
-    with the output settling from -0.7 V to +0.7 V with a 10 ns time constant from p2 rising."""
-    time = np.arange(0.0, stop or 5.5 * period + 2.1e-6, STEP)
-    table, p2_rise = phases(time, period, 6)
+def settle_record(folder, period, stop=None, common_mode_step=0.0):
+    """The settle deck's record: eleven clk pulses, then clk low and the last amplifying phase
+    held, with the output settling from -0.7 V to +0.7 V with a 10 ns time constant from p2
+    rising. The common mode moves by common_mode_step half-way through the pre-roll's settled
+    check."""
+    time = np.arange(0.0, stop or 10.5 * period + 2.1e-6, STEP)
+    table, p2_rise = phases(time, period, 11)
     edge = p2_rise[-1]
-    vid = np.where(time < 4.75 * period, -0.175, 0.175)
+    vid = np.where(time < 9.75 * period, -0.175, 0.175)
     vod = np.where(time < edge, -0.7, 0.7 - 1.4 * np.exp(-(time - edge) / SETTLE_TAU))
-    table |= {"time": time, "vid": vid, "vod": vod}
+    voc = np.where(time < 7.5 * period, 0.9, 0.9 + common_mode_step)
+    isupply = np.full_like(time, 0.7e-3)
+    table |= {"time": time, "vid": vid, "vod": vod, "voc": voc, "isupply": isupply}
     write_record(folder, "settle.dat", SETTLE_COLUMNS, table, period_line(period))
     return edge
 
@@ -189,9 +193,9 @@ def test_settle_reads_where_clk_would_rise(run_in, capsys, period):
     edge = settle_record(run_in, period)
     post.settle()
     figures = figures_of(capsys)
-    # clk fell last at 5.5 periods, so it would rise again at 6 periods, 2.5 ns short of half a
+    # clk fell last at 10.5 periods, so it would rise again at 11 periods, 2.5 ns short of half a
     # period after p2 rose
-    amplifying = 6 * period - edge
+    amplifying = 11 * period - edge
     assert amplifying == pytest.approx(period / 2 - P2_RISE)
     assert figures["amplifying_ns"] == pytest.approx(amplifying * 1e9, rel=1e-6)
     error = 100 * 1.4 / 0.7 * np.exp(-amplifying / SETTLE_TAU)
@@ -214,7 +218,7 @@ def test_settle_clk_reading_differs_between_the_rates(run_in, capsys):
 
 def test_settle_fails_when_the_record_ends_before_the_reading(run_in):
     # the record stops 10 ns after p2 rose, before clk would rise
-    settle_record(run_in, 100e-9, stop=5.5 * 100e-9 + P2_RISE + 10e-9)
+    settle_record(run_in, 100e-9, stop=10.5 * 100e-9 + P2_RISE + 10e-9)
     with pytest.raises(MeasurementError, match="record ends before clk would rise"):
         post.settle()
 
@@ -223,10 +227,49 @@ def test_settle_fails_when_p2_has_not_risen_after_the_last_clk_fall(run_in):
     settle_record(run_in, 100e-9)
     table = post.measure.read_table(run_in / "settle.dat")
     # p2 held low from the last clk fall: its last rise belongs to the phase before
-    table["p2"][table["time"] > 5.5 * 100e-9] = 0.0
+    table["p2"][table["time"] > 10.5 * 100e-9] = 0.0
     write_record(run_in, "settle.dat", SETTLE_COLUMNS, table, period_line(100e-9))
     with pytest.raises(MeasurementError, match="p2 rose before the last clk fall"):
         post.settle()
+
+
+@pytest.mark.parametrize("step, passes", [(0.9e-3, True), (1.1e-3, False), (-1.1e-3, False)])
+def test_settle_fails_when_the_common_mode_still_moves_before_the_step(run_in, capsys, step, passes):
+    settle_record(run_in, 100e-9, common_mode_step=step)
+    if passes:
+        post.settle()
+        assert figures_of(capsys)["start_cm_mv"] == pytest.approx(0.9, rel=1e-3)
+    else:
+        with pytest.raises(MeasurementError, match="had not settled"):
+            post.settle()
+
+
+# power
+
+def power_record(folder, period, printed):
+    time = np.arange(0.0, 2e-6, STEP)
+    clk = np.where(np.mod(time + 1e-12, period) < period / 2, VDD, 0.0)
+    write_record(folder, "power.dat", ["time", "clk"], {"time": time, "clk": clk}, period_line(printed))
+
+
+@pytest.mark.parametrize("period", [100e-9, 200e-9])
+def test_power_accepts_a_clock_at_the_printed_period(run_in, capsys, period):
+    power_record(run_in, period, printed=period)
+    post.power()
+    assert f"clk rises every {period * 1e9:g} ns" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("period, printed", [(200e-9, 100e-9), (100e-9, 200e-9)])
+def test_power_fails_where_clk_disagrees_with_the_printed_period(run_in, period, printed):
+    power_record(run_in, period, printed=printed)
+    with pytest.raises(MeasurementError, match="the deck printed a period"):
+        post.power()
+
+
+def test_power_fails_without_its_record(run_in):
+    (run_in / "run.log").write_text(period_line(100e-9))
+    with pytest.raises(MeasurementError, match="no such result file"):
+        post.power()
 
 
 # decks with fixed times
