@@ -181,12 +181,31 @@ def output_valid(table, edges, vdd):
     emit("valid_margin_ns", (p2_fall - gate_open).min() * 1e9)
 
 
+# the stage deck puts breakpoints every 0.25 ns through the first 8 ns after each clk edge and
+# lets the simulator take steps of up to 5 ns elsewhere, so every phase edge must cross inside
+# that window, with fine points on both sides
+STAGE_FINE_WINDOW = 7.5e-9
+
+
+def within_fine_window(name, times, period):
+    half = period / 2
+    after = times - np.floor(times / half + 1e-9) * half
+    if np.any(after > STAGE_FINE_WINDOW):
+        raise MeasurementError(f"{name} {after.max() * 1e9:.3g} ns after a clk edge, "
+                               f"past the {STAGE_FINE_WINDOW * 1e9:g} ns of fine time steps")
+
+
 def stage():
     folder = run_folder()
     table = measure.read_table(folder / "stage.dat", ["time", "vod", "vid", "p1", "p1e", "p2", "clk", "ns", "nsb"])
     vdd = supply()
     period = clock_period(folder, table, vdd)
     edges = phase_edges(table, vdd)
+    for name, times in edges.items():
+        within_fine_window(name, times, period)
+    for name in ("ns", "nsb"):
+        for rising in (True, False):
+            within_fine_window(name, measure.crossings(table["time"], table[name], vdd / 2, rising), period)
     # twelve levels after a pre-roll of four periods
     _, _, vid, vod = end_of_phase2_samples(table, edges, 4 * period, 16 * period)
     if vid.size != 12:

@@ -5,6 +5,8 @@ Each record has the columns that its deck writes and a run.log with the lines th
 prints; the phases follow clk as the clock generator makes them, with known delays.
 """
 
+import sys
+
 import numpy as np
 import pytest
 
@@ -126,6 +128,15 @@ def test_stage_samples_at_the_instants_of_its_period(run_in, capsys, period):
     assert figures["nonoverlap_max_ns"] == pytest.approx(1.5, rel=1e-6)
     assert figures["valid_margin_ns"] == pytest.approx(0.2, rel=1e-6)
     assert figures["cpu_s_per_us"] == pytest.approx(3.25 / (16.25 * period * 1e6), rel=1e-3)
+
+
+@pytest.mark.parametrize("edge", ["P2_RISE", "P1_RISE"])
+def test_stage_fails_where_a_phase_edge_lies_past_the_fine_steps(run_in, monkeypatch, edge):
+    # an edge 8 ns after its clk edge sits where the deck's fine time steps end
+    monkeypatch.setattr(sys.modules[__name__], edge, 8e-9)
+    stage_record(run_in, 200e-9)
+    with pytest.raises(MeasurementError, match="8 ns after a clk edge, past the 7.5 ns of fine time steps"):
+        post.stage()
 
 
 def test_stage_fails_where_clk_disagrees_with_the_printed_period(run_in):
