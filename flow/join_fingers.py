@@ -140,7 +140,27 @@ def number(value):
     return f"{value:.6g}"
 
 
+# Magic's name for substrate that no tap in the cell reaches
+UNTIED_SUBSTRATE = "VSUBS"
+GROUND = "vss"
+
+
+def tie_substrate(lines, ports):
+    """A cell with no substrate tap (the capacitor array) sits on the chip's substrate, which is
+    its vss; left as its own node, the substrate floats at DC and the operating point is singular."""
+    if GROUND not in ports:
+        raise NetlistError(f"the substrate has no {GROUND} port to tie to")
+    tied = []
+    for line in lines:
+        words = [GROUND if word == UNTIED_SUBSTRATE else word for word in line.split()]
+        if not (words[0][0].upper() == "C" and words[1] == words[2]):
+            tied.append(" ".join(words))
+    return tied
+
+
 def write(path, cell, ports, devices, others):
+    if any(UNTIED_SUBSTRATE in line.split() for line in others):
+        others = tie_substrate(others, ports)
     nets = {word for line in others for word in line.split()[1:3]}
     for device in devices:
         nets.update((device["drain"], device["gate"], device["source"], device["bulk"]))

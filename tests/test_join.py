@@ -98,3 +98,24 @@ def test_unknown_element_fails(tmp_path):
     extraction.write_text("R0 outp outn 100\n")
     with pytest.raises(SystemExit, match="not a capacitor or a device"):
         joined(tmp_path, extraction=extraction)
+
+
+def test_untied_substrate_goes_to_vss(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt join_array tp b1p vss\n.ends\n")
+    output = tmp_path / "join_array.spice"
+    join_fingers.main(["join_fingers.py", str(schematic), str(CASES / "join_array.spice"), str(output)])
+    lines = output.read_text().splitlines()
+    assert "C1 b1p vss 20.38f" in lines
+    assert not any("VSUBS" in line for line in lines)
+    # the substrate's capacitance to vss itself is gone
+    assert not any(line.startswith("C2") for line in lines)
+    assert "X1 vss vss sky130_fd_pr__cap_mim_m3_1 l=15.66 w=15.66" in lines
+
+
+def test_untied_substrate_without_a_vss_port_fails(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt join_array tp b1p gnd\n.ends\n")
+    with pytest.raises(SystemExit, match="no vss port"):
+        join_fingers.main(["join_fingers.py", str(schematic), str(CASES / "join_array.spice"),
+                           str(tmp_path / "join_array.spice")])
