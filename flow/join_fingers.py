@@ -113,13 +113,20 @@ def read_extraction(path):
 
 
 def join(transistors):
-    """One instance for each set of parallel fingers, in the order of their first finger."""
+    """One instance for each set of parallel fingers, sorted by its nets and sizes.
+
+    Magic lists devices and capacitors in an order that changes from one extraction of the
+    same layout to the next, and the simulator's path through a hard start follows the order,
+    so both are sorted to make the netlist the same for the same layout.
+    """
     groups = {}
     for finger in transistors:
         key = (finger["model"], finger["l"], finger["w"], finger["gate"], finger["bulk"],
                frozenset((finger["drain"], finger["source"])))
         if key not in groups:
-            groups[key] = {**finger, "w": 0.0, "nf": 0, **{name: 0.0 for name in JUNCTIONS}}
+            drain, source = sorted((finger["drain"], finger["source"]))
+            groups[key] = {**finger, "drain": drain, "source": source, "w": 0.0, "nf": 0,
+                           **{name: 0.0 for name in JUNCTIONS}}
         device = groups[key]
         device["w"] += finger["w"]
         device["nf"] += finger.get("nf", 1)
@@ -133,7 +140,24 @@ def join(transistors):
             device["pd"] += finger["ps"]
             device["as"] += finger["ad"]
             device["ps"] += finger["pd"]
-    return list(groups.values())
+    return sorted(groups.values(), key=lambda device: (device["model"], device["drain"], device["gate"],
+                                                       device["source"], device["bulk"], device["l"], device["w"]))
+
+
+def canonical(others):
+    """Capacitors renumbered with their two nets in order, after the other devices as Magic
+    named them, each group sorted."""
+    devices, capacitors = [], []
+    for line in others:
+        words = line.split()
+        if words[0][0].upper() == "C":
+            capacitors.append(sorted(words[1:3]) + [words[3]])
+        else:
+            devices.append(line)
+    devices.sort(key=lambda line: (line.split()[1:], line.split()[0]))
+    capacitors.sort()
+    return devices + [f"Cw{index} {first} {second} {value}"
+                      for index, (first, second, value) in enumerate(capacitors)]
 
 
 def number(value):
@@ -174,7 +198,7 @@ def write(path, cell, ports, devices, others):
         lines.append(f"XM{index} {device['drain']} {device['gate']} {device['source']} {device['bulk']} "
                      f"{device['model']} w={number(device['w'])} l={number(device['l'])} nf={device['nf']} "
                      + " ".join(f"{name}={number(device[name])}" for name in JUNCTIONS))
-    lines += others
+    lines += canonical(others)
     lines.append(f".ends {cell}")
     Path(path).write_text("\n".join(lines) + "\n")
 

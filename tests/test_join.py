@@ -61,8 +61,17 @@ def test_ports_capacitors_and_other_devices_kept(tmp_path):
     assert ".subckt join_pair vdd vss inp outp outn bias" in lines
     assert lines[-1] == ".ends join_pair"
     assert "X6 outp outn sky130_fd_pr__cap_mim_m3_1 l=5 w=5" in lines
-    assert "C0 outp vss 2.5f" in lines
-    assert "C1 tail vdd 0.125p" in lines
+    assert "Cw0 outp vss 2.5f" in lines
+    assert "Cw1 tail vdd 0.125p" in lines
+
+
+def test_output_does_not_depend_on_the_order_of_magic_lines(tmp_path):
+    lines, _ = joined(tmp_path)
+    extraction = (CASES / "join_fingers.spice").read_text().splitlines()
+    reversed_case = tmp_path / "reversed.spice"
+    reversed_case.write_text("\n".join(reversed(extraction)) + "\n")
+    reversed_lines, _ = joined(tmp_path, extraction=reversed_case)
+    assert reversed_lines == lines
 
 
 def test_garbled_size_fails(tmp_path):
@@ -106,10 +115,10 @@ def test_untied_substrate_goes_to_vss(tmp_path):
     output = tmp_path / "join_array.spice"
     join_fingers.main(["join_fingers.py", str(schematic), str(CASES / "join_array.spice"), str(output)])
     lines = output.read_text().splitlines()
-    assert "C1 b1p vss 20.38f" in lines
+    assert "Cw1 b1p vss 20.38f" in lines
     assert not any("VSUBS" in line for line in lines)
     # the substrate's capacitance to vss itself is gone
-    assert not any(line.startswith("C2") for line in lines)
+    assert [line for line in lines if line.startswith("C")] == ["Cw0 b1p tp 1.2f", "Cw1 b1p vss 20.38f"]
     assert "X1 vss vss sky130_fd_pr__cap_mim_m3_1 l=15.66 w=15.66" in lines
 
 
