@@ -3,6 +3,14 @@
 Fingers join when they share model, length, finger width, gate, bulk and the pair of nets on
 their diffusions. Each junction area and perimeter goes to the terminal whose net it sits on,
 whichever way round Magic listed the finger. The subcircuit takes the schematic's port order.
+
+A joined device is written as its finger with m and mult both set to the finger count, not
+as one nf device of the whole width. The kit's models scale the process corner's threshold
+shift with 1/w of the instance, so an nf device takes the corner of a device as wide as all
+its fingers: the 5 um fingers of the OTA's sinks carried 1.7% more current at ss_cold and
+1.4% less at ff_cold than single fingers, and the held output common mode moved by 5 mV.
+mult gives the mismatch term the whole area, so the one draw that m copies share has the
+spread of the whole device, as it has for nf.
 """
 
 import sys
@@ -102,6 +110,8 @@ def read_extraction(path):
             missing = [name for name in ("w", "l") + JUNCTIONS if name not in values]
             if missing:
                 raise NetlistError(f"{where}: transistor without {', '.join(missing)}")
+            if any(values.get(name, 1) != 1 for name in ("nf", "m", "mult")):
+                raise NetlistError(f"{where}: transistor of more than one finger")
             drain, gate, source, bulk = words[1:5]
             transistors.append({"model": model, "drain": drain, "gate": gate, "source": source,
                                 "bulk": bulk, **values})
@@ -125,11 +135,10 @@ def join(transistors):
                frozenset((finger["drain"], finger["source"])))
         if key not in groups:
             drain, source = sorted((finger["drain"], finger["source"]))
-            groups[key] = {**finger, "drain": drain, "source": source, "w": 0.0, "nf": 0,
+            groups[key] = {**finger, "drain": drain, "source": source, "fingers": 0,
                            **{name: 0.0 for name in JUNCTIONS}}
         device = groups[key]
-        device["w"] += finger["w"]
-        device["nf"] += finger.get("nf", 1)
+        device["fingers"] += 1
         if finger["drain"] == device["drain"]:
             device["ad"] += finger["ad"]
             device["pd"] += finger["pd"]
@@ -195,9 +204,10 @@ def write(path, cell, ports, devices, others):
     lines = [f"* {cell}: Magic's flat extraction with parallel fingers joined by flow/join_fingers.py",
              f".subckt {cell} {' '.join(ports)}"]
     for index, device in enumerate(devices):
+        count = device["fingers"]
         lines.append(f"XM{index} {device['drain']} {device['gate']} {device['source']} {device['bulk']} "
-                     f"{device['model']} w={number(device['w'])} l={number(device['l'])} nf={device['nf']} "
-                     + " ".join(f"{name}={number(device[name])}" for name in JUNCTIONS))
+                     f"{device['model']} w={number(device['w'])} l={number(device['l'])} m={count} mult={count} "
+                     + " ".join(f"{name}={number(device[name] / count)}" for name in JUNCTIONS))
     lines += canonical(others)
     lines.append(f".ends {cell}")
     Path(path).write_text("\n".join(lines) + "\n")

@@ -26,34 +26,46 @@ def joined(tmp_path, extraction="join_fingers.spice", schematic="join_pair.spice
     return lines, devices
 
 
+# a joined device is one finger with m and mult at the finger count, each copy carrying its
+# share of the junctions
+
 def test_fingers_in_both_orientations_join_with_areas_on_their_nets(tmp_path):
     _, devices = joined(tmp_path)
     pair = devices[("outp", "inp", "tail", "vss")]
-    assert pair["w"] == pytest.approx(4.0)
+    assert pair["w"] == pytest.approx(2.0)
     assert pair["l"] == pytest.approx(0.5)
-    assert pair["nf"] == 2
-    assert pair["ad"] == pytest.approx(1.5)
-    assert pair["pd"] == pytest.approx(9.0)
-    assert pair["as"] == pytest.approx(0.375)
-    assert pair["ps"] == pytest.approx(2.25)
+    assert pair["m"] == 2
+    assert pair["mult"] == 2
+    assert pair["ad"] == pytest.approx(1.5 / 2)
+    assert pair["pd"] == pytest.approx(9.0 / 2)
+    assert pair["as"] == pytest.approx(0.375 / 2)
+    assert pair["ps"] == pytest.approx(2.25 / 2)
 
 
 def test_three_fingers_with_a_scaled_value_join(tmp_path):
     _, devices = joined(tmp_path)
     sink = devices[("tail", "bias", "vss", "vss")]
-    assert sink["nf"] == 3
-    assert sink["w"] == pytest.approx(3.0)
-    assert sink["as"] == pytest.approx(1.8)
-    assert sink["ad"] == pytest.approx(0.9)
-    assert sink["ps"] == pytest.approx(7.8)
+    assert sink["m"] == 3
+    assert sink["mult"] == 3
+    assert sink["w"] == pytest.approx(1.0)
+    assert sink["as"] == pytest.approx(1.8 / 3)
+    assert sink["ad"] == pytest.approx(0.9 / 3)
+    assert sink["ps"] == pytest.approx(7.8 / 3)
 
 
 def test_shared_gate_with_other_drain_stays_apart(tmp_path):
     _, devices = joined(tmp_path)
     assert len(devices) == 3
     other = devices[("outn", "inp", "tail", "vss")]
-    assert other["nf"] == 1
+    assert other["m"] == 1
     assert other["w"] == pytest.approx(2.0)
+
+
+def test_a_finger_that_is_already_multiplied_fails(tmp_path):
+    extraction = tmp_path / "extraction.spice"
+    extraction.write_text("X0 outp inp tail vss sky130_fd_pr__nfet_01v8_lvt ad=0.5 pd=3 as=0.25 ps=1.5 w=2 l=0.5 nf=2\n")
+    with pytest.raises(SystemExit, match="more than one finger"):
+        joined(tmp_path, extraction=extraction)
 
 
 def test_ports_capacitors_and_other_devices_kept(tmp_path):
