@@ -21,13 +21,17 @@ alter vhold_tn dc = 0.9
 alter vhold_b1p dc = 0.9
 alter vhold_b1n dc = 0.9
 * The holds are 10 kH through the transient and 1 MH again for the analyses: with 1 MH ngspice
-* failed the first time step at 125 C with the schematic core. The trapezoidal rule stays, since
-* Gear and damped trapezoidal integration each stopped one of the held decks at a clock edge,
-* and a 0.5 ns step limit keeps its ringing out of the output common mode: with 2 ns the held
-* phase 1 at ff_cold read 4.99 mV in the noise deck and 1.82 mV in the loop deck.
+* failed the first time step at 125 C with the schematic core.
 foreach hold lhold_cmc lhold_tp lhold_tn lhold_b1p lhold_b1n
   alter $hold = 10k
 end
+* every held transient starts from gmin stepping: where Newton from zero failed and true gmin
+* stepping took over, the first time step of the noise deck failed at ss_hot with the joined core
+option noopiter
+* Gear integration: under the trapezoidal rule the held output common mode rang by 2 mV from
+* run to run at ff_cold, and at ss_hot it read 4.4 mV in phase 1 where a 0.1 ns step gives
+* 6.2 mV; Gear reads within 0.1 mV of that at 0.5 ns
+option method=gear
 tran 0.1n $stop 0 0.5n
 foreach hold lhold_cmc lhold_tp lhold_tn lhold_b1p lhold_b1n
   alter $hold = 1meg
