@@ -498,3 +498,82 @@ corners; the project rows run in the order written, the longest first. The CI ti
 above the 30 minutes aimed at (35.1 minutes for ``bash .ci/run`` on a clean clone at commit
 c9acc6e), and the runs that could be shortened (the pre-rolls of the
 offset and start-up benches) are left as they are.
+
+Joined fingers took a wide device's corner
+------------------------------------------
+
+The drawn blocks are simulated from Magic's capacitance-only extraction with the parallel
+fingers of each transistor joined (``flow/join_fingers.py``, run by the target that builds the
+block's GDS). The first joined netlists wrote each device as one instance of the whole width
+with nf fingers. They ran the settle deck at tt and 10 MS/s in 38.9 CPU-seconds against 58.8
+with Magic's 260 single fingers of the OTA, and read the same settling within 0.0004%. The
+held output common mode, however, moved by 4.8 mV at ss_cold and 5.7 mV at ff_cold (loop
+deck, phase 1 at ff_cold 8.56 mV against 2.81 mV with Magic's netlist), and not at tt. The
+kit's transistor models scale a corner's threshold shift by a factor in 1/w of the instance,
+so an nf device takes the corner of a device as wide as all its fingers. A 60 um nfet of
+twelve fingers at l = 1.4 um (the OTA's sink) carried 1.66% more current than twelve single
+5 um fingers at ss_cold, 1.38% less at ff_cold and the same at tt, while the bias block's
+replicas are single fingers. Each joined device is now its finger with m and mult at the
+finger count: m gives the current of every finger at its own corner, exactly, and mult gives
+the mismatch term the whole area, so the one draw that the copies share has the spread of the
+whole device, as an nf instance has (one sink run by hand at ss_cold over 16 seeds: 0.94% of
+current with m and mult, 1.05% as nf, 2.2% for a single finger). The held common mode then reads within 0.3 mV of Magic's netlist at
+every corner. The schematic still carries nf devices, so the schematic configurations keep
+the wide device's corner.
+
+Floating substrate under the joined array
+-----------------------------------------
+
+The capacitor array has no substrate tap, and Magic names its substrate VSUBS. Left as a node
+of its own in the joined netlist, it floated at DC, and every held operating point failed as
+singular (loop deck at tt, cmc 52 mV from its transient level). The join ties it to the
+array's vss, as the chip's substrate is.
+
+Joined netlist changed with each extraction
+-------------------------------------------
+
+Magic lists the devices and capacitors of one layout in a different order on each
+extraction, and the noise deck's held transient at ss_hot failed its first time step with one
+order and ran with another. The join now sorts the devices and capacitors and orders the nets
+of each, so the same layout gives the same netlist.
+
+Held start at ss_hot with the joined core
+-----------------------------------------
+
+With the joined core the noise deck's first held transient at ss_hot still stopped at 2.6e-16
+s (time step too small on vcm). Its operating point had come from true gmin stepping after
+Newton from zero and dynamic gmin stepping failed. A clock quiet for its first period did not
+help. Every held transient now starts with noopiter, so its operating point comes from gmin
+stepping at once, and every held deck starts at every corner.
+
+Held common mode read through the trapezoidal rule's ringing
+------------------------------------------------------------
+
+Once every held deck started, the held output common mode at ff_cold read -3.91 mV in one
+run of the loop deck and -5.52 mV in another that differed only in its start, and -4.95 mV
+with a 0.1 ns step. The trapezoidal rule rings from step to step, and the common mode at the
+end of a clocked period wandered by 2 mV from one period to the next. Under Gear integration
+the same phase reads -3.83 mV at 0.5 ns and -3.79 mV at 0.1 ns. At ss_hot the rule had read
+4.41 mV in phase 1 at 0.5 ns, where Gear reads 6.30 mV at 0.5 ns and 6.23 mV at 0.1 ns, and
+the trapezoidal rule 6.62 mV at 0.1 ns. The held decks now integrate with Gear, and the loop
+and noise decks read the same held point to the digit. Held phase 1 then sits 6.30 mV above
+vcm at ss_hot, against the 5 mV of loop_op_common_mode and noise_op_common_mode, which stand in
+signoff/pending. Phase 1 sits 4.4 to 8.2 mV above phase 2 at every corner (-1.34 and 4.56 mV
+at tt, 1.37 and 6.30 at ss_hot, -0.97 and 3.39 at ss_cold, -3.83 and 4.41 at ff_cold), so a
+vcmref setting would leave ss_hot and ff_cold on the limit at once. The mend is the charge
+that the phase edges put on cmc, which is the held-point work. Runs: ``signoff sim
+signoff/tamset.toml loop noise test_loop --corner CORNER`` at commit 44bbf15, and the same
+decks by hand with the step and method changed.
+
+Settle deck not settled at its step
+-----------------------------------
+
+The settle deck had no settled check at its record start. With the check of the other
+transients (output common mode within 1 mV and period-mean supply current within 0.1%
+between two periods of one input) its 4.75 periods of pre-roll failed at 10 MS/s: the common
+mode still moved by 7.6 mV from the fourth period to the fifth at ff_cold. It takes about
+eight periods from the .ic values. With the input step at 8.75 periods the check read 0.73 mV
+at ff_cold and 5 MS/s, where the trapezoidal rule put a 1 mV dip into the settling common mode,
+so the input now steps at 9.75 periods and the check is read over the two whole periods before
+that one: 0.20 mV at worst (ff_cold, 5 MS/s) and 0.0056% (``signoff sim signoff/tamset.toml settle``
+at both rates, every corner, commit b5353ad).
