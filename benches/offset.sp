@@ -13,15 +13,15 @@ vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n {clock_period/2 - 0.2n} {clock_period})
 vperiod period 0 dc {clock_period}
 rperiod period 0 1meg
 vrst rst_s 0 pwl(0 0 50n 0 51n {vdd})
-* offset mode from the middle of the seventeenth sampling phase (clk high); the logic takes it
+* offset mode from the middle of the eleventh sampling phase (clk high); the logic takes it
 * at the next falling edge of clk
-vten ten_s 0 pwl(0 0 3250n 0 3251n {vdd})
+vten ten_s 0 pwl(0 0 2050n 0 2051n {vdd})
 vsel1 sel1_s 0 0
 vsel0 sel0_s 0 0
 
 * +0.1 V through the pre-roll, then -0.1 V, for the gain that refers the reading to the input
-vinp vip_s vcm pwl(0 0.05 2950n 0.05 2951n -0.05)
-vinn vin_s vcm pwl(0 -0.05 2950n -0.05 2951n 0.05)
+vinp vip_s vcm pwl(0 0.05 1750n 0.05 1751n -0.05)
+vinn vin_s vcm pwl(0 -0.05 1750n -0.05 1751n 0.05)
 
 .ic v(xdut.cmc)={cmc_start} v(xdut.tp)=0.9 v(xdut.tn)=0.9 v(xdut.b1p)=0.9 v(xdut.b1n)=0.9
 
@@ -32,10 +32,13 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(vop) v(von) v(vip_s) v(vin_s) v(atp) v(atn) v(xdut.sense) v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(clk) i(vdd)
+* Gear integration: the trapezoidal rule rings from step to step and moved the output common mode
+* by 0.9 mV between two like instants of the pre-roll at ff_cold, near the settled check
+option method=gear
 let period = @vperiod[dc]
 let period_ns = 1e9*period
 echo "clock_period_ns = $&period_ns"
-tran 0.1n 5.2u 0 1n
+tran 0.1n 4u 0 1n
 let vod = v(vop) - v(von)
 let vid = v(vip_s) - v(vin_s)
 let voc = (v(vop) + v(von))/2

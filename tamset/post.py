@@ -309,11 +309,11 @@ def offset():
     vdd = supply()
     period = fixed_times_period(folder, table, vdd, "offset")
     edges = phase_edges(table, vdd)
-    _, _, vid, vod = end_of_phase2_samples(table, edges, 2850e-9, 3150e-9)
+    _, _, vid, vod = end_of_phase2_samples(table, edges, 1650e-9, 1950e-9)
     if vid.size != 2 or vid[0] * vid[1] >= 0:
         raise MeasurementError("offset record needs one sample at each input level")
     measured_gain = (vod[0] - vod[1]) / (vid[0] - vid[1])
-    settled_at_start(table, edges, 2500e-9, 2700e-9, period)
+    settled_at_start(table, edges, 1300e-9, 1500e-9, period)
     sense = measure.crossings(table["time"], table["sense"], vdd / 2, rising=True)
     if sense.size != 1:
         raise MeasurementError(f"sense closed {sense.size} times, expected once")
