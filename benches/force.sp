@@ -21,12 +21,12 @@ vinn vin_s vcm 0
 
 * force mode entered twice, each time in the middle of a sampling phase (clk high), and left
 * once between the two through the second falling edge after test_en falls
-vten ten_s 0 pwl(0 0 3250n 0 3251n {vdd} 5450n {vdd} 5451n 0 5850n 0 5851n {vdd})
+vten ten_s 0 pwl(0 0 2050n 0 2051n {vdd} 4250n {vdd} 4251n 0 4650n 0 4651n {vdd})
 
 * tester driver: +vforce, then -vforce, each released between the force-opening and sense edges
-vforcep force_p 0 pwl(0 {0.9 + vforce/2} 5200n {0.9 + vforce/2} 5201n {0.9 - vforce/2})
-vforcen force_n 0 pwl(0 {0.9 - vforce/2} 5200n {0.9 - vforce/2} 5201n {0.9 + vforce/2})
-vrelay relay 0 pwl(0 1 4600n 1 4601n 0 5750n 0 5751n 1 7200n 1 7201n 0)
+vforcep force_p 0 pwl(0 {0.9 + vforce/2} 4000n {0.9 + vforce/2} 4001n {0.9 - vforce/2})
+vforcen force_n 0 pwl(0 {0.9 - vforce/2} 4000n {0.9 - vforce/2} 4001n {0.9 + vforce/2})
+vrelay relay 0 pwl(0 1 3400n 1 3401n 0 4550n 0 4551n 1 6000n 1 6001n 0)
 srelayp force_p atp relay 0 tester_relay
 srelayn force_n atn relay 0 tester_relay
 .model tester_relay sw vt=0.5 vh=0.1 ron=50 roff=1e12
@@ -40,10 +40,13 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(vop) v(von) v(atp) v(atn) v(xdut.sense) v(xdut.p2) v(relay) v(clk) i(vdd)
+* Gear integration: the trapezoidal rule rings from step to step and moved the output common mode
+* by 1.5 mV between two like instants of the pre-roll at ff_cold, over the settled check
+option method=gear
 let period = @vperiod[dc]
 let period_ns = 1e9*period
 echo "clock_period_ns = $&period_ns"
-tran 0.1n 8u 0 1n
+tran 0.1n 6.8u 0 1n
 let vod = v(vop) - v(von)
 let voc = (v(vop) + v(von))/2
 let isupply = -i(vdd)

@@ -340,7 +340,7 @@ def force():
     vdd = supply()
     period = fixed_times_period(folder, table, vdd, "force")
     clock = {"clk_rise": measure.crossings(table["time"], table["clk"], vdd / 2, rising=True)}
-    settled_at_start(table, clock, 2500e-9, 2700e-9, period)
+    settled_at_start(table, clock, 1300e-9, 1500e-9, period)
     sense = measure.crossings(table["time"], table["sense"], vdd / 2, rising=True)
     if sense.size != 2:
         raise MeasurementError(f"sense closed {sense.size} times, expected twice")

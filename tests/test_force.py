@@ -7,17 +7,17 @@ from tamset.measure import MeasurementError
 COLUMNS = ["time", "vod", "voc", "isupply", "vbus", "sense", "p2", "relay", "clk"]
 
 
-def force_table(folder, held=(0.6, -0.6), bus=(0.594, -0.594), release=(4.6e-6, 7.2e-6), common_drift=0.0):
-    """Two force-mode holds, sense closing at 4.7 and 7.3 us, with known levels."""
-    time = np.arange(0, 8e-6, 1e-9)
-    sense_edges = (4.7e-6, 7.3e-6)
-    vod = np.where(time < 6e-6, held[0], held[1])
-    sense = np.where(((time >= sense_edges[0]) & (time < 5.7e-6)) | (time >= sense_edges[1]), 1.8, 0.0)
-    vbus = np.where(time < 6e-6, bus[0], bus[1])
-    relay = np.where((time < release[0]) | ((time >= 5.75e-6) & (time < release[1])), 1.0, 0.0)
+def force_table(folder, held=(0.6, -0.6), bus=(0.594, -0.594), release=(3.4e-6, 6.0e-6), common_drift=0.0):
+    """Two force-mode holds, sense closing at 3.5 and 6.1 us, with known levels."""
+    time = np.arange(0, 6.8e-6, 1e-9)
+    sense_edges = (3.5e-6, 6.1e-6)
+    vod = np.where(time < 4.8e-6, held[0], held[1])
+    sense = np.where(((time >= sense_edges[0]) & (time < 4.5e-6)) | (time >= sense_edges[1]), 1.8, 0.0)
+    vbus = np.where(time < 4.8e-6, bus[0], bus[1])
+    relay = np.where((time < release[0]) | ((time >= 4.55e-6) & (time < release[1])), 1.0, 0.0)
     p2 = np.full_like(time, 1.8)
     clk = np.where(np.mod(time, 200e-9) < 100e-9, 1.8, 0.0)
-    voc = np.full_like(time, 0.9) + common_drift * (time < 2.65e-6)
+    voc = np.full_like(time, 0.9) + common_drift * (time < 1.45e-6)
     isupply = np.full_like(time, 4.6e-4)
     table = np.column_stack([time, vod, voc, isupply, vbus, sense, p2, relay, clk])
     np.savetxt(folder / "force.dat", table, header=" ".join(COLUMNS), comments="")
@@ -51,7 +51,7 @@ def test_force_gain_sign_follows_the_levels(tmp_path, monkeypatch, capsys):
 
 
 def test_force_fails_while_the_tester_still_drives(tmp_path, monkeypatch, capsys):
-    force_table(tmp_path, release=(4.8e-6, 7.2e-6))
+    force_table(tmp_path, release=(3.6e-6, 6.0e-6))
     with pytest.raises(MeasurementError):
         run_force(tmp_path, monkeypatch, capsys)
 
