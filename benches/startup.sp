@@ -39,7 +39,7 @@ option method=gear
 let period = @vperiod[dc]
 let period_ns = 1e9*period
 echo "clock_period_ns = $&period_ns"
-tran 0.1n 12u 0 2n
+tran 0.1n 6u 0 2n
 let voc = (v(vop) + v(von))/2
 let vcm = v(vcm)
 let isupply = -i(vdd)
