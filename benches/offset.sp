@@ -33,7 +33,7 @@ set wr_vecnames
 option numdgt=10
 save v(vop) v(von) v(vip_s) v(vin_s) v(atp) v(atn) v(xdut.sense) v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(clk) i(vdd)
 * Gear integration: the trapezoidal rule rings from step to step and moved the output common mode
-* by 0.9 mV between two like instants of the pre-roll at ff_cold, near the settled check
+* by 1.0 mV between two like instants of the pre-roll at ff_cold, over the settled check
 option method=gear
 let period = @vperiod[dc]
 let period_ns = 1e9*period
