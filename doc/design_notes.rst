@@ -45,7 +45,7 @@ Slow common-mode loop
 With 0.1 pF switched capacitors the CMFB corrected about 12% of a common-mode error each
 period, because cmc also carries about 0.6 pF of sink gates. Start-up took 6.4 us at tt,
 and 26 of 30 offset samples had not settled 1.5 us into the run. The switched capacitors
-are now 0.2 pF, start-up takes 2.0 us at tt, and the offset pre-roll is 2.5 us.
+are now 0.2 pF, start-up takes 2.0 us at tt, and the offset pre-roll is 1.3 us.
 
 Held operating point far from the transient
 -------------------------------------------
