@@ -113,13 +113,20 @@ def read_extraction(path):
 
 
 def join(transistors):
-    """One instance for each set of parallel fingers, in the order of their first finger."""
+    """One instance for each set of parallel fingers, sorted by its nets and sizes.
+
+    Magic lists devices and capacitors in an order that changes from one extraction of the
+    same layout to the next, and the simulator's path through a hard start follows the order,
+    so both are sorted to make the netlist the same for the same layout.
+    """
     groups = {}
     for finger in transistors:
         key = (finger["model"], finger["l"], finger["w"], finger["gate"], finger["bulk"],
                frozenset((finger["drain"], finger["source"])))
         if key not in groups:
-            groups[key] = {**finger, "w": 0.0, "nf": 0, **{name: 0.0 for name in JUNCTIONS}}
+            drain, source = sorted((finger["drain"], finger["source"]))
+            groups[key] = {**finger, "drain": drain, "source": source, "w": 0.0, "nf": 0,
+                           **{name: 0.0 for name in JUNCTIONS}}
         device = groups[key]
         device["w"] += finger["w"]
         device["nf"] += finger.get("nf", 1)
@@ -133,14 +140,51 @@ def join(transistors):
             device["pd"] += finger["ps"]
             device["as"] += finger["ad"]
             device["ps"] += finger["pd"]
-    return list(groups.values())
+    return sorted(groups.values(), key=lambda device: (device["model"], device["drain"], device["gate"],
+                                                       device["source"], device["bulk"], device["l"], device["w"]))
+
+
+def canonical(others):
+    """Capacitors renumbered with their two nets in order, after the other devices as Magic
+    named them, each group sorted."""
+    devices, capacitors = [], []
+    for line in others:
+        words = line.split()
+        if words[0][0].upper() == "C":
+            capacitors.append(sorted(words[1:3]) + [words[3]])
+        else:
+            devices.append(line)
+    devices.sort(key=lambda line: (line.split()[1:], line.split()[0]))
+    capacitors.sort()
+    return devices + [f"Cw{index} {first} {second} {value}"
+                      for index, (first, second, value) in enumerate(capacitors)]
 
 
 def number(value):
     return f"{value:.6g}"
 
 
+# Magic's name for substrate that no tap in the cell reaches
+UNTIED_SUBSTRATE = "VSUBS"
+GROUND = "vss"
+
+
+def tie_substrate(lines, ports):
+    """A cell with no substrate tap (the capacitor array) sits on the chip's substrate, which is
+    its vss; left as its own node, the substrate floats at DC and the operating point is singular."""
+    if GROUND not in ports:
+        raise NetlistError(f"the substrate has no {GROUND} port to tie to")
+    tied = []
+    for line in lines:
+        words = [GROUND if word == UNTIED_SUBSTRATE else word for word in line.split()]
+        if not (words[0][0].upper() == "C" and words[1] == words[2]):
+            tied.append(" ".join(words))
+    return tied
+
+
 def write(path, cell, ports, devices, others):
+    if any(UNTIED_SUBSTRATE in line.split() for line in others):
+        others = tie_substrate(others, ports)
     nets = {word for line in others for word in line.split()[1:3]}
     for device in devices:
         nets.update((device["drain"], device["gate"], device["source"], device["bulk"]))
@@ -154,7 +198,7 @@ def write(path, cell, ports, devices, others):
         lines.append(f"XM{index} {device['drain']} {device['gate']} {device['source']} {device['bulk']} "
                      f"{device['model']} w={number(device['w'])} l={number(device['l'])} nf={device['nf']} "
                      + " ".join(f"{name}={number(device[name])}" for name in JUNCTIONS))
-    lines += others
+    lines += canonical(others)
     lines.append(f".ends {cell}")
     Path(path).write_text("\n".join(lines) + "\n")
 
