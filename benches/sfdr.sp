@@ -35,11 +35,11 @@ save v(vop) v(von) v(vip_s) v(vin_s) v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(clk) i(
 * Gear integration: the trapezoidal rule rings from step to step and moved the output common mode
 * by 1.1 mV between two like instants of the 10 MS/s record at ff_cold, over the settled check
 option method=gear
-* a pre-roll of 4 us, the record of 128 periods and one more period to show the pre-roll settled
+* a pre-roll of eight periods, the record of 128 periods and one more period to show the pre-roll settled
 let period = @vperiod[dc]
 let period_ns = 1e9*period
 echo "clock_period_ns = $&period_ns"
-let stop = 4u + 129.25*period
+let stop = 137.25*period
 tran 0.1n $&stop 0 1n
 let bin = @vtone[dc]
 echo "tone_bin = $&bin"

@@ -76,7 +76,7 @@ def sfdr(table_path, output, label):
     period = post.clock_period(folder, table, vdd)
     signal_bin = post.tone_bin(folder)
     edges = post.phase_edges(table, vdd)
-    start = post.SFDR_RECORD_START
+    start = post.SFDR_PREROLL_PERIODS * period
     _, _, _, vod = post.end_of_phase2_samples(table, edges, start, start + post.SFDR_SAMPLES * period)
     spectrum = measure.spectrum_db(vod)
     spectrum -= spectrum.max()

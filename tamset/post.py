@@ -17,7 +17,7 @@ from tamset.measure import MeasurementError
 
 FULL_SCALE = 1.4
 GAIN = 4.0
-SFDR_RECORD_START = 4e-6
+SFDR_PREROLL_PERIODS = 8
 SFDR_SAMPLES = 128
 # the offset, force, startup, gain and hold decks keep the fixed times in ns that they were written
 # with for this period, so their post steps fail at any other printed period
@@ -306,7 +306,7 @@ def sfdr():
     vdd = supply()
     period = clock_period(folder, table, vdd)
     edges = phase_edges(table, vdd)
-    start = SFDR_RECORD_START
+    start = SFDR_PREROLL_PERIODS * period
     stop = start + SFDR_SAMPLES * period
     settled_at_start(table, edges, start, stop, period)
     _, _, _, vod = end_of_phase2_samples(table, edges, start, stop)
