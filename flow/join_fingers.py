@@ -3,6 +3,14 @@
 Fingers join when they share model, length, finger width, gate, bulk and the pair of nets on
 their diffusions. Each junction area and perimeter goes to the terminal whose net it sits on,
 whichever way round Magic listed the finger. The subcircuit takes the schematic's port order.
+
+A joined device is written as its finger with m and mult both set to the finger count, not
+as one nf device of the whole width. The kit's models scale the process corner's threshold
+shift with 1/w of the instance, so an nf device takes the corner of a device as wide as all
+its fingers: the 5 um fingers of the OTA's sinks carried 1.7% more current at ss_cold and
+1.4% less at ff_cold than single fingers, and the held output common mode moved by 5 mV.
+mult gives the mismatch term the whole area, so the one draw that m copies share has the
+spread of the whole device, as it has for nf.
 """
 
 import sys
@@ -102,6 +110,8 @@ def read_extraction(path):
             missing = [name for name in ("w", "l") + JUNCTIONS if name not in values]
             if missing:
                 raise NetlistError(f"{where}: transistor without {', '.join(missing)}")
+            if any(values.get(name, 1) != 1 for name in ("nf", "m", "mult")):
+                raise NetlistError(f"{where}: transistor of more than one finger")
             drain, gate, source, bulk = words[1:5]
             transistors.append({"model": model, "drain": drain, "gate": gate, "source": source,
                                 "bulk": bulk, **values})
@@ -113,16 +123,22 @@ def read_extraction(path):
 
 
 def join(transistors):
-    """One instance for each set of parallel fingers, in the order of their first finger."""
+    """One instance for each set of parallel fingers, sorted by its nets and sizes.
+
+    Magic lists devices and capacitors in an order that changes from one extraction of the
+    same layout to the next, and the simulator's path through a hard start follows the order,
+    so both are sorted to make the netlist the same for the same layout.
+    """
     groups = {}
     for finger in transistors:
         key = (finger["model"], finger["l"], finger["w"], finger["gate"], finger["bulk"],
                frozenset((finger["drain"], finger["source"])))
         if key not in groups:
-            groups[key] = {**finger, "w": 0.0, "nf": 0, **{name: 0.0 for name in JUNCTIONS}}
+            drain, source = sorted((finger["drain"], finger["source"]))
+            groups[key] = {**finger, "drain": drain, "source": source, "fingers": 0,
+                           **{name: 0.0 for name in JUNCTIONS}}
         device = groups[key]
-        device["w"] += finger["w"]
-        device["nf"] += finger.get("nf", 1)
+        device["fingers"] += 1
         if finger["drain"] == device["drain"]:
             device["ad"] += finger["ad"]
             device["pd"] += finger["pd"]
@@ -133,14 +149,51 @@ def join(transistors):
             device["pd"] += finger["ps"]
             device["as"] += finger["ad"]
             device["ps"] += finger["pd"]
-    return list(groups.values())
+    return sorted(groups.values(), key=lambda device: (device["model"], device["drain"], device["gate"],
+                                                       device["source"], device["bulk"], device["l"], device["w"]))
+
+
+def canonical(others):
+    """Capacitors renumbered with their two nets in order, after the other devices as Magic
+    named them, each group sorted."""
+    devices, capacitors = [], []
+    for line in others:
+        words = line.split()
+        if words[0][0].upper() == "C":
+            capacitors.append(sorted(words[1:3]) + [words[3]])
+        else:
+            devices.append(line)
+    devices.sort(key=lambda line: (line.split()[1:], line.split()[0]))
+    capacitors.sort()
+    return devices + [f"Cw{index} {first} {second} {value}"
+                      for index, (first, second, value) in enumerate(capacitors)]
 
 
 def number(value):
     return f"{value:.6g}"
 
 
+# Magic's name for substrate that no tap in the cell reaches
+UNTIED_SUBSTRATE = "VSUBS"
+GROUND = "vss"
+
+
+def tie_substrate(lines, ports):
+    """A cell with no substrate tap (the capacitor array) sits on the chip's substrate, which is
+    its vss; left as its own node, the substrate floats at DC and the operating point is singular."""
+    if GROUND not in ports:
+        raise NetlistError(f"the substrate has no {GROUND} port to tie to")
+    tied = []
+    for line in lines:
+        words = [GROUND if word == UNTIED_SUBSTRATE else word for word in line.split()]
+        if not (words[0][0].upper() == "C" and words[1] == words[2]):
+            tied.append(" ".join(words))
+    return tied
+
+
 def write(path, cell, ports, devices, others):
+    if any(UNTIED_SUBSTRATE in line.split() for line in others):
+        others = tie_substrate(others, ports)
     nets = {word for line in others for word in line.split()[1:3]}
     for device in devices:
         nets.update((device["drain"], device["gate"], device["source"], device["bulk"]))
@@ -151,10 +204,11 @@ def write(path, cell, ports, devices, others):
     lines = [f"* {cell}: Magic's flat extraction with parallel fingers joined by flow/join_fingers.py",
              f".subckt {cell} {' '.join(ports)}"]
     for index, device in enumerate(devices):
+        count = device["fingers"]
         lines.append(f"XM{index} {device['drain']} {device['gate']} {device['source']} {device['bulk']} "
-                     f"{device['model']} w={number(device['w'])} l={number(device['l'])} nf={device['nf']} "
-                     + " ".join(f"{name}={number(device[name])}" for name in JUNCTIONS))
-    lines += others
+                     f"{device['model']} w={number(device['w'])} l={number(device['l'])} m={count} mult={count} "
+                     + " ".join(f"{name}={number(device[name] / count)}" for name in JUNCTIONS))
+    lines += canonical(others)
     lines.append(f".ends {cell}")
     Path(path).write_text("\n".join(lines) + "\n")
 
