@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: all deps logic layout layout-plots sim plots crossings sfdr61 sfdr10 cost test pytest signoff clean
+.PHONY: all deps logic layout layout-plots sim plots crossings sfdr61 sfdr10 test pytest signoff clean
 
 all: logic
 
@@ -93,10 +93,6 @@ model-plots: deps
 	mkdir -p doc/plots
 	python3 -m tamset.plot model-linearity $(MODEL_RUNS) doc/plots/model_linearity.png "model, make model-records at $(MODEL_COMMIT)"
 	python3 -m tamset.plot model-noise $(MODEL_RUNS) doc/plots/model_noise.png "model, make model-records at $(MODEL_COMMIT)"
-
-# minutes in each bench of the last signoff run of the stage, from its run folders
-cost:
-	python3 flow/run_cost.py build/signoff/tamset/spec
 
 pytest: deps
 	python3 -m pytest -q tests
