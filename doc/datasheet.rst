@@ -18,6 +18,22 @@ commit 3c0c993, at the corners of the locked limits (tt: 1.8 V, 27 C; ss_hot: 1.
 high R and C; ss_cold: 1.7 V, -40 C, high R and C; ff_cold: 1.9 V, -40 C, low R and C), at
 5 MS/s unless it is marked 10 MS/s.
 
+Since that run the drawn blocks are simulated from Magic's extraction with the parallel
+fingers of each device joined (each device is its finger with m and mult at the finger count),
+which costs 1.4 to 1.6 times less and moves no figure by more than its reading noise, and the
+held decks integrate with Gear. ``bash .ci/run`` on a clean clone at commit c30c4b0 read every
+row of the performance table within its reading noise of the figures below, except two. The
+SFDR at ff_cold reads 73.6 dB at 5 MS/s and 74.4 dB at 10 MS/s, with the shorter pre-roll of
+the SFDR deck, and the held output common mode reads 6.30 mV from vcm in held phase 1 at ss_hot,
+against 5 mV, where the trapezoidal rule had read 4.45 mV through its ringing. The README
+gives that run's figures.
+
+A user who reruns a bench runs ``make layout`` first, which writes the joined netlists into
+build/layout/, and then ``signoff sim signoff/tamset.toml BENCH --corner CORNER``. A bench at
+one corner takes from about 30 CPU-seconds (gain) to 2.5 CPU-minutes (loop, noise), the SFDR
+deck about 7 CPU-minutes at 5 MS/s, and the offset deck about 55 CPU-seconds a sample; the
+offset deck needs ``--samples 0`` for a single run, since its rows carry 30 samples.
+
 Pins
 ----
 

@@ -577,3 +577,205 @@ at ff_cold and 5 MS/s, where the trapezoidal rule put a 1 mV dip into the settli
 so the input now steps at 9.75 periods and the check is read over the two whole periods before
 that one: 0.20 mV at worst (ff_cold, 5 MS/s) and 0.0056% (``signoff sim signoff/tamset.toml settle``
 at both rates, every corner, commit b5353ad).
+
+Joined netlists against Magic's
+-------------------------------
+
+The table compares the stage with the OTA, the CMFB and the array simulated from Magic's own
+netlists and from the joined ones, on the decks of commit fec4381 with the held decks of
+commit 44bbf15 in both (``signoff sim signoff/tamset.toml BENCH --corner CORNER``, one run at a
+time, in clones at fec4381 and at fec4381 with the join). CPU-seconds a simulated microsecond
+are the transient's own for the stage deck and the whole run's for the settle deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, Magic
+     - tt, joined
+     - ss_hot, Magic
+     - ss_hot, joined
+   * - settling error at 90 ns, 5 MS/s, %
+     - 0.0017
+     - 0.0015
+     - 0.00025
+     - 0.00052
+   * - settling error at 45 ns, 5 MS/s, %
+     - 0.0017
+     - 0.0010
+     - 0.0428
+     - 0.0412
+   * - settling error where clk rises, 10 MS/s, %
+     - 0.0042
+     - 0.0035
+     - 0.0488
+     - 0.0473
+   * - closed-loop gain
+     - 3.9913
+     - 3.9913
+     - 3.9888
+     - 3.9888
+   * - sampled output noise, uV rms
+     - 408.6
+     - 408.8
+     - 465.9
+     - 465.8
+   * - phase margin, differential, degrees
+     - 86.3
+     - 85.9
+     - 88.5
+     - 88.1
+   * - phase margin, common mode, lower held phase, degrees
+     - 97.3
+     - 97.3
+     - 95.0
+     - 95.0
+   * - stage deck, CPU-s a simulated us, 5 / 10 MS/s
+     - 33.6 / 39.8
+     - 20.5 / 24.5
+     - 32.2 / 36.2
+     - 19.9 / 23.5
+   * - settle deck, CPU-s a simulated us, 5 / 10 MS/s
+     - 15.8 / 15.2
+     - 10.2 / 10.8
+     - 14.9 / 15.1
+     - 10.2 / 11.8
+
+The joined netlists cost 1.4 to 1.6 times less and move no figure by more than its reading
+noise. The held point itself is the same in both (phase 1 at ss_hot 6.31 mV with Magic's
+netlist, 6.30 mV joined). The offset row is a new mismatch draw with the joined netlists, since
+each joined device draws once for its whole area where Magic's single fingers drew once each:
+its 3 sigma reads -4.32 to +3.79 mV (30 samples at commit 30b770c, shortened offset deck),
+against -4.11 to +4.03 mV with Magic's netlists at commit 3c0c993.
+
+Records no longer than their checks need
+----------------------------------------
+
+Each transient starts from the same .ic values and passes the settled check at its record
+start (output common mode within 1 mV, period-mean supply current within 0.1%). The pre-rolls
+were cut as far as that check passes with 30% of margin at every corner, the check unchanged.
+
+- Offset and force. Under the trapezoidal rule the output common mode at ff_cold wandered by
+  0.7 mV from period to period through the pre-roll, so two like instants read up to 1.05 mV
+  (offset) and 1.5 mV (force), and the old force deck failed its check at ff_cold on the
+  first joined netlists (1.008 mV). A longer pre-roll cannot mend that, so both decks
+  integrate with Gear, as the SFDR and start-up decks already did, and the common mode then
+  settles by about three times a period. The check moved from 2.5 and 2.7 us to 1.3 and
+  1.5 us and every later time by the same six periods: the offset record ends at 4.0 us in
+  place of 5.2 us, the force record at 6.8 us in place of 8.0 us. A check at 1.1 and 1.3 us
+  read 0.56 to 0.85 mV, inside the margin. The offset record cannot come down to the 3 us of
+  the budget without new .ic values: the outputs start at 0.32 V while reset is low, the
+  common mode needs about 6.5 periods to come within 0.3 mV, and the test sequence after the
+  check takes 2.7 us. All 30 mismatch samples pass the check (0.324 mV and 0.0070% at worst).
+- Start-up. The record stops at 6 us in place of 12 us. Start-up reads 2.0 to 2.2 us, and the
+  last four readings sit within 0.22 mV and 0.0021% of the final one. A design that started
+  between about 5 and 10 us would now fail with "still settling" rather than pass the 10 us
+  limit. Which reading comes first within 1 mV can move by one period (2.0 or 2.2 us at
+  ss_hot) with the netlist, because readings near the end differ by about 0.1 mV.
+- SFDR. The common mode of the SFDR deck settles by about 2.9 times a period at both rates, so
+  its pre-roll is eight periods in place of 4 us, and the check reads at most 0.07 mV and
+  0.0006%. The 1 ns step limit stays: with 2 ns the SFDR at tt and 5 MS/s fell from 89.1 to
+  87.2 dB, and with 5 ns to 78.9 dB.
+- Stage. With its 0.25 ns step limit over the whole record the stage deck still read the gaps
+  between phases up to 0.2 ns off a run with 0.05 ns steps (1.12 ns for 1.33 ns at ff_cold,
+  1.82 ns for 1.91 ns at tt). A source that drives only its resistor now puts breakpoints every
+  0.25 ns through the first 8 ns after each clk edge, and the steps elsewhere may reach 5 ns
+  (with no limit p2 fell 0.2 ns early at tt). The gaps then agree with the 0.05 ns run within
+  0.02 ns, and the post step fails a run whose phase edges cross later than 7.5 ns after their
+  clk edge.
+- Held decks. Their 3 us of pre-roll is left as it was.
+
+A single-corner offset run needs ``--samples 0``, because the offset rows carry 30 samples and
+``signoff sim`` otherwise starts all of them.
+
+Cost of CI
+----------
+
+.ci/run prints the wall time and the CPU time of ``make test``, which GNU time counts over
+every process that make and signoff wait for. The table gives each bench group's CPU-minutes,
+before this work as the design review read them from the clean-clone run at commit fec4381
+(37.2 minutes on an idle 8-core machine), and after it from the clean-clone run at commit
+c30c4b0 (27.6 minutes on 8 cores shared with other simulations), as the user and system time
+of each ngspice process read from /proc while the run went on. The plan's budget is given
+beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Runs
+     - fec4381
+     - c30c4b0
+     - Budget
+   * - SFDR
+     - 6
+     - 75
+     - 40.8
+     - 44
+   * - offset
+     - 30
+     - 47
+     - 27.5
+     - 16
+   * - noise
+     - 4
+     - 16
+     - 8.4
+     - 9
+   * - loop
+     - 4
+     - 15
+     - 9.9
+     - 9
+   * - stage
+     - 8
+     - 15
+     - 6.2
+     - 9
+   * - start-up
+     - 4
+     - 20
+     - 4.5
+     - 6
+   * - force
+     - 4
+     - 10
+     - 4.9
+     - 6
+   * - settling
+     - 8
+     - 7.5
+     - 7.2
+     - 5
+   * - device-level configuration
+     - 15
+     - 
+     - 7.7
+     - 
+   * - clock, gain, test-mode loop, hold, power, faults
+     - 
+     - 
+     - 8.0
+     - 
+   * - model, logic, flow, layout, tests
+     - 
+     - 
+     - 6.5
+     - 
+   * - whole make test
+     - 
+     - about 230
+     - 131.7
+     - 120
+
+The aim of 120 CPU-minutes is missed by 12. The offset group is the largest part of it: its
+30 samples run 4.0 us each, which the .ic values do not let come down to the 3 us of the budget
+(see "Records no longer than their checks need"). The settle deck's ten periods of pre-roll,
+which its new settled check needs, cost 2 CPU-minutes over its budget. The 37.2-minute run at
+fec4381 is from the review of the 10 MS/s design. The same commit run again here on 4 cores
+shared with other runs took 284 CPU-minutes for the stage configuration alone and stopped when
+its 10 MS/s SFDR run at ff_cold reached signoff's 30-minute time-out, so the longest single run
+also sets a limit on a slow machine.
+
+The first clean-clone run of this work stopped after ``make test`` had passed, because the
+awk line that prints the cost named one of its variables system, which is awk's own function.

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any circuit was designed, and a second reading of the plan and
 the specification added D1 and D2. The first whole-stage schematic was reviewed in turn (V1
 to V6), then the plan for the drawn core, the model and the logic (W1 to W5), and last the
-landed design with the plan for 10 MS/s (Y1 to Y13). Each row gives the failing case, its
-severity, the fix and the test or run that covers it.
+landed design with the plan for 10 MS/s (Y1 to Y13), and last the cost of CI and the
+simulation of the drawn blocks (Z1, Z5, Z9 and Z12; the other Z rows belong to work not yet
+built). Each row gives the failing case, its severity, the fix and the test or run that covers
+it.
 
 Results are from ``signoff run signoff/tamset.toml`` at commit 8f65095, in which the OTA,
 the CMFB and the capacitor array are simulated from their layouts, extracted by Magic with
@@ -20,7 +22,8 @@ design before the OTA was scaled for 10 MS/s.
 Rows Y1 to Y13 are from ``signoff run signoff/tamset.toml`` at commit 3c0c993, with the OTA
 redrawn at its new sizes and the CMFB and the array extracted as before, and from
 ``signoff run signoff/tamset_devices.toml`` at the same commit for the schematic rows. Rows
-that name another run are from that run.
+that name another run are from that run. Rows Z1 to Z12 are from ``bash .ci/run`` on a clean
+clone at commit c30c4b0.
 
 .. list-table::
    :header-rows: 1
@@ -356,3 +359,45 @@ that name another run are from that run.
      - 0.049% at ss_hot. The non-overlap reads 1.13 ns at ff_cold, 0.02 ns short of the aim,
        with 2.92 ns at ss_hot, so the gap range is nearly used up at both ends (design note "Non-overlap after the output
        switches were lightened").
+   * - Z1
+     - CI at commit fec4381 spends about 230 CPU-minutes (SFDR 75, offset 47, start-up 20,
+       noise 16, stage 15, loop 15, force 10, settling 7.5), 37.2 minutes on 8 cores and
+       about two hours, the CI's limit, on 2 cores. Magic extracts the OTA as 260 single
+       fingers where the schematic has 13 devices.
+     - serious
+     - Each drawn block is simulated from its extraction with the fingers of each device
+       joined (m and mult at the finger count, design note "Joined fingers took a wide
+       device's corner"), and the offset, force, start-up, SFDR and settle records are no
+       longer than their settled checks need.
+     - .ci/run prints the wall and CPU-minutes of make test: 27.6 minutes and 131.7
+       CPU-minutes on a clean clone at commit c30c4b0; the design notes keep the cost by
+       bench group (entry "Cost of CI").
+   * - Z5
+     - The settle deck has no settled check at its record start, and the power deck prints
+       its period but nothing checks it against its clock.
+     - minor
+     - The settle deck checks the two periods before its step as the other transients do,
+       with ten periods of pre-roll, and the power deck's post step checks its clk record
+       against the printed period.
+     - tests/test_post.py: a settle record whose common mode moves by 1.1 mV fails, one
+       that moves by 0.9 mV passes; power records at 100 and 200 ns against the other
+       printed period fail. The settle check reads 0.20 mV and 0.0056% at worst.
+   * - Z9
+     - A joined netlist that is made apart from the GDS lets a fault whose build remakes the
+       GDS run a patched layout against a clean netlist.
+     - serious
+     - The make target of each block's GDS extracts it and writes the joined netlist
+       (build/layout/CELL.spice) in the same recipe, and the cell's extracted key gives that
+       netlist to signoff, which matches it against the schematic and checks its
+       capacitance against Magic's.
+     - the array's layout fault is caught by lvs on the joined netlist, the C2-switch and
+       logic faults by their rows, and signoff's lvs and pex pass on the three joined
+       netlists (clean-clone run at commit c30c4b0).
+   * - Z12
+     - With joined fingers SFDR stays near 44 CPU-minutes, and later rows add about 20, so
+       the whole lands above 120 CPU-minutes.
+     - minor
+     - The cost is recorded by bench group in the design notes against the aim, and each
+       new row states its cost.
+     - 131.7 CPU-minutes against the aim of 120, with the offset group at 27.5 against its
+       16 (design note "Cost of CI").

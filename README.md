@@ -31,38 +31,40 @@ inject no signal-dependent charge.
 
 ## Results
 
-Every figure below is from `signoff run signoff/tamset.toml` at commit 3c0c993, in which the
-OTA (redrawn at its 10 MS/s sizes), the CMFB and the capacitor array are simulated from their
-layouts, extracted by Magic with capacitance only, and the bias, switches, clock generator, test
-multiplexer and logic from their schematics with estimated wire loads (marked "extracted
-core"). The 10 MS/s SFDR at ss_hot and ss_cold is from `make sfdr10` at the same commit. The
-model rows compare the behavioural model with the extracted core. Limits are the
-specification's, and rows marked (project) are the project's own, the 10 MS/s rows among them.
+Every figure below is from `bash .ci/run` on a clean clone at commit c30c4b0, in which the OTA,
+the CMFB and the capacitor array are simulated from their layouts, extracted by Magic with
+capacitance only and with the parallel fingers of each device joined, and the bias, switches,
+clock generator, test multiplexer and logic from their schematics with estimated wire loads
+(marked "extracted core"). The 10 MS/s SFDR at ss_hot and ss_cold is from `make sfdr10` at
+commit 3c0c993, before the fingers were joined. The model rows compare the behavioural model
+with the extracted core. Limits are the specification's, and rows marked (project) are the
+project's own, the 10 MS/s rows among them.
 
 | Figure | Source | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| sample error against 4.00 x input, % of 1.4 V | extracted core | 1 | 0.108 | 0.148 | 0.095 | 0.124 |
-| sample error at 10 MS/s, % of 1.4 V (project) | extracted core | 1 | 0.110 | 0.173 | 0.099 | 0.125 |
-| settling error at 90 ns, 1.4 Vpp step, % | extracted core | 0.1 | 0.0017 | 0.0002 | 0.0026 | 0.0025 |
-| settling error at 45 ns (stretch), % | extracted core | 0.1 | 0.0017 | 0.043 | 0.0020 | 0.0064 |
-| settling error where clk rises at 10 MS/s, % (project) | extracted core | 0.1 | 0.0042 | 0.049 | 0.0061 | 0.0024 |
+| sample error against 4.00 x input, % of 1.4 V | extracted core | 1 | 0.106 | 0.141 | 0.089 | 0.141 |
+| sample error at 10 MS/s, % of 1.4 V (project) | extracted core | 1 | 0.131 | 0.175 | 0.122 | 0.129 |
+| settling error at 90 ns, 1.4 Vpp step, % | extracted core | 0.1 | 0.0015 | 0.0004 | 0.0024 | 0.0025 |
+| settling error at 45 ns (stretch), % | extracted core | 0.1 | 0.0010 | 0.041 | 0.0015 | 0.0054 |
+| settling error where clk rises at 10 MS/s, % (project) | extracted core | 0.1 | 0.0034 | 0.047 | 0.0058 | 0.0016 |
 | closed-loop gain, V/V | extracted core | 3.96 to 4.04 | 3.991 | 3.989 | 3.993 | 3.990 |
-| gain, 30 mismatch samples, V/V | extracted core | 3.96 to 4.04 | 3.988 to 3.993 | | | |
-| phase margin, differential loop, degrees | extracted core | 55 | 86.3 | 88.5 | 90.8 | 84.7 |
-| phase margin, common-mode loop, lower held phase, degrees | extracted core | 55 | 97.3 | 95.0 | 96.8 | 98.1 |
-| phase margins in test mode, differential / common mode, degrees | extracted core | 55 | 114.0 / 105.5 | 127.4 / 114.0 | 129.9 / 126.0 | 104.8 / 99.8 |
-| sampled output noise, estimate, uV rms | extracted core | 600 at ss_hot | 409 | 466 | 363 | 368 |
-| SFDR, 1.4 Vpp, bin 13 of 128, dB | extracted core | 60 | 89.0 | 77.6 | 82.4 | 77.2 |
-| SFDR at 10 MS/s, bin 13 of 128, dB (project) | extracted core | 60 | 82.5 | 75.5 | 80.0 | 75.1 |
-| input-referred offset, mean and 3 sigma of 30 samples, mV | extracted core | 15 | -4.11 to +4.03 | | | |
+| gain, 30 mismatch samples, V/V | extracted core | 3.96 to 4.04 | 3.989 to 3.992 | | | |
+| phase margin, differential loop, degrees | extracted core | 55 | 85.9 | 88.1 | 90.5 | 84.3 |
+| phase margin, common-mode loop, lower held phase, degrees | extracted core | 55 | 97.3 | 95.0 | 96.9 | 98.1 |
+| phase margins in test mode, differential / common mode, degrees | extracted core | 55 | 114.0 / 105.6 | 127.3 / 114.1 | 129.7 / 126.0 | 104.8 / 99.8 |
+| sampled output noise, estimate, uV rms | extracted core | 600 at ss_hot | 409 | 466 | 362 | 368 |
+| SFDR, 1.4 Vpp, bin 13 of 128, dB | extracted core | 60 | 87.3 | 78.1 | 82.7 | 73.6 |
+| SFDR at 10 MS/s, bin 13 of 128, dB (project) | extracted core | 60 | 81.8 | 75.5 | 80.0 | 74.4 |
+| input-referred offset, mean and 3 sigma of 30 samples, mV | extracted core | 15 | -4.32 to +3.79 | | | |
 | power, clocks running, 5 MS/s / 10 MS/s, mW | extracted core | 4.5 at tt | 1.33 / 1.35 | | | |
 | start-up from a 1 us supply ramp, us | extracted core | 10 | 2.2 | 2.2 | 2.0 | 2.0 |
-| output valid after clk rises (p2 falls), ns | extracted core | | 1.17 | 1.60 | 1.48 | 0.87 |
-| held common mode, worse phase, from vcm, mV (project) | extracted core | 5 | 2.33 | 4.45 | 1.89 | 4.17 |
-| held test-bus drift over 2 us at 125 C, input-referred, mV (project) | extracted core | 0.5 | | 0.325 | | |
-| gain of the sample held in force mode (project) | extracted core | 3.96 to 4.04 | 3.990 | 3.988 | 3.989 | 3.990 |
-| model against transistors at 90 ns, % of 1.4 V | model, extracted core | 0.05 | 0.018 | 0.022 | 0.013 | 0.017 |
-| model against transistors at 20 ns, % of 1.4 V (project) | model, extracted core | 0.06 | 0.022 | 0.027 | 0.038 | 0.019 |
+| output valid after clk rises (p2 falls), ns | extracted core | | 1.13 | 1.55 | 1.42 | 0.84 |
+| held common mode, worse phase, from vcm, mV (project) | extracted core | 5 | 4.56 | **6.30** | 3.39 | 4.41 |
+| held test-bus drift over 2 us at 125 C, input-referred, mV (project) | extracted core | 0.5 | | 0.349 | | |
+| gain of the sample held in force mode (project) | extracted core | 3.96 to 4.04 | 3.990 | 3.988 | 3.989 | 3.991 |
+| model against transistors at 90 ns, % of 1.4 V | model, extracted core | 0.05 | 0.004 | 0.013 | 0.001 | 0.002 |
+| model against transistors at 45 ns, % of 1.4 V (project) | model, extracted core | 0.04 | 0.006 | 0.016 | 0.0001 | 0.001 |
+| model against transistors at 20 ns, % of 1.4 V (project) | model, extracted core | 0.06 | 0.012 | 0.025 | 0.048 | 0.001 |
 | test-mode logic: testbench failures, unknown outputs after reset | RTL in Icarus | 0, 0 | 0, 0 | | | |
 | test-mode logic: routing violations, setup and hold slack at a 100 ns clock, ns | OpenROAD, slow and fast | 0, >= 0, >= 0 | 0, 8.96, 0.26 | | | |
 
@@ -76,9 +78,25 @@ tamset_caps.toml); the datasheet gives their figures. The crossings of the speci
 ranges are recorded in the document Crossings. The behavioural model (tamset/model.py) is
 compared with the transistors at every corner by the model bench, and the test-mode logic is
 signed off on its own by the logic bench (Icarus testbench and reset test) and the flow bench
-(the kit's stock OpenROAD flow). signoff/pending, which CI prints, holds one item: with every
-block schematic, the held common mode misses its 5 mV at two crossings of the specification's
-ranges (6.23 mV at slow_cold), while the extracted core meets it at the lock corners.
+(the kit's stock OpenROAD flow).
+
+One row is not met. The held common mode, in bold, misses its 5 mV at ss_hot in held phase 1
+(6.30 mV). Earlier runs read 4.45 mV there because the held decks integrated with the
+trapezoidal rule, whose ringing moved that reading by about 2 mV; the held decks now use Gear,
+which reads the same at a 0.5 and a 0.1 ns step. The rows loop_op_common_mode and
+noise_op_common_mode therefore stand in signoff/pending, which CI prints, and
+`signoff run signoff/tamset.toml` ends SIGNOFF OPEN; every other configuration ends SIGNOFF PASS.
+signoff/pending also holds the same row of the crossings record, with every block schematic.
+
+### Cost of CI
+
+`.ci/run` prints the wall time and the CPU time (user and system) of `make test`. At commit
+c30c4b0 on 8 cores, shared with other simulations, it took 27.6 minutes and 131.7
+CPU-minutes, about 66 minutes on a 2-core machine. At commit fec4381, before the fingers were
+joined and the records shortened, the stage configuration alone took 284 CPU-minutes on 4 cores
+shared with other runs and stopped when its 10 MS/s SFDR run at ff_cold reached signoff's
+30-minute time-out, and an earlier clean-clone run on an idle 8-core machine took 37.2 minutes
+and about 230 CPU-minutes. The cost of each bench group is in the design notes.
 
 Layout of the drawn core (Magic, from the kit's device generators; plots by
 `make layout-plots`):
@@ -99,6 +117,9 @@ Two commands do everything on a fresh machine with the tools below, from a clone
 `.ci/run` installs the Debian and Python packages that the project uses and then runs
 `make test`, which synthesises the test-mode logic, draws the core with `make layout`, runs the
 measurement tests with pytest and then `signoff run` on every configuration in signoff/.
+`make layout` also extracts each drawn block with Magic (flow/extract.tcl) and writes the
+netlist that the benches simulate, build/layout/CELL.spice, with the parallel fingers of each
+device joined by flow/join_fingers.py.
 `make` alone synthesises the test-mode logic into build/tamset_logic.spice. Four longer runs
 stay outside CI. Three are recorded in the document Crossings: `make crossings` (the crossings
 of the specification's ranges), `make sfdr61` (SFDR with the tone in bin 61 of 128) and
