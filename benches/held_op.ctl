@@ -1,19 +1,19 @@
 * held operating point of the phase in $phase, for the .control block of a held-phase deck.
 * The deck sets vsup and cmc_default first and includes this inside its loop over phases.
 
-* the phase under test is held from 2900 ns (phase 2) or 3000 ns (phase 1) and read 150 ns into it
+* the phase under test is held from 1700 ns (phase 2) or 1800 ns (phase 1) and read 150 ns into it
 if $phase = 2
-  alter @vclk_hold[pwl] = [ 0 0 3000n 0 3000.2n 0 ]
+  alter @vclk_hold[pwl] = [ 0 0 1800n 0 1800.2n 0 ]
   alter vclk_hold dc = 0
   set p1_rail = 0
   set p2_rail = $vsup
-  set stop = 3050n
+  set stop = 1850n
 else
-  alter @vclk_hold[pwl] = [ 0 0 3000n 0 3000.2n $vsup ]
+  alter @vclk_hold[pwl] = [ 0 0 1800n 0 1800.2n $vsup ]
   alter vclk_hold dc = $vsup
   set p1_rail = $vsup
   set p2_rail = 0
-  set stop = 3150n
+  set stop = 1950n
 end
 alter vhold_cmc dc = $cmc_default
 alter vhold_tp dc = 0.9
@@ -46,6 +46,26 @@ end
 let tran_stop = $stop
 if tran_end < tran_stop - 1n
   echo "the held transient of phase $phase stopped at $&tran_end s, before $stop"
+  quit
+end
+
+* settled at the hold: the output common mode 0.5 ns before clk rises at the end of the last
+* clocked period, and the mean supply current over that period, each against one period earlier.
+* Phase 2 holds clk low over that rise, but its record up to it is the same as phase 1.
+define point(t) floor(mean(time lt t)*length(time) + 0.5)
+define at(y, t) y[point(t) - 1] + (y[point(t)] - y[point(t) - 1])*(t - time[point(t) - 1])/(time[point(t)] - time[point(t) - 1])
+let hold_rise = 1800n
+let clock = 200n
+let voc_tran = (v(vop) + v(von))/2
+let charge = integ(-i(vdd))
+let charge_late = at(charge, hold_rise) - at(charge, hold_rise - clock)
+let charge_early = at(charge, hold_rise - clock) - at(charge, hold_rise - 2*clock)
+let hold_cm_shift_mv = 1000*abs(at(voc_tran, hold_rise - 0.5n) - at(voc_tran, hold_rise - clock - 0.5n))
+let hold_supply_shift_pct = 100*abs(charge_late - charge_early)/abs(charge_late)
+echo "hold_cm_shift_mv = $&hold_cm_shift_mv"
+echo "hold_supply_shift_pct = $&hold_supply_shift_pct"
+if hold_cm_shift_mv > 1 | hold_supply_shift_pct > 0.1
+  echo "the stage had not settled when phase $phase was held"
   quit
 end
 
