@@ -37,7 +37,7 @@ vhold_tn hold_tn 0 dc 0.9
 vhold_b1p hold_b1p 0 dc 0.9
 vhold_b1n hold_b1n 0 dc 0.9
 
-* nine periods, then a step that holds phase 1 where the analysis asks for it
+* eight periods, then a step that holds phase 1 where the analysis asks for it
 * every transient starts with clk low, because a start with clk high failed its first time step at ss_hot
-vclk clk_a 0 dc 0 pulse(0 {vdd} 0 0.2n 0.2n 99.8n 200n 9)
-vclk_hold clk_s clk_a dc 0 pwl(0 0 1800n 0 1800.2n 0)
+vclk clk_a 0 dc 0 pulse(0 {vdd} 0 0.2n 0.2n 99.8n 200n 8)
+vclk_hold clk_s clk_a dc 0 pwl(0 0 1600n 0 1600.2n 0)
