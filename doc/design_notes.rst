@@ -683,7 +683,15 @@ were cut as far as that check passes with 30% of margin at every corner, the che
   (with no limit p2 fell 0.2 ns early at tt). The gaps then agree with the 0.05 ns run within
   0.02 ns, and the post step fails a run whose phase edges cross later than 7.5 ns after their
   clk edge.
-- Held decks. Their 3 us of pre-roll is left as it was.
+- Held decks. The held transient now ends with the same check at the hold: the output common
+  mode 0.5 ns before clk rises at the end of the last clocked period and the mean supply current
+  over that period, each against one period earlier. The deck ends when the check fails, so
+  every figure of the run is missing. Under the trapezoidal rule the schematic held deck failed
+  it at ff_cold after fifteen periods (1.33 mV). Under Gear the common mode settles by about 2.8
+  times a period, and the phase is now held after eight periods in place of fifteen. The check
+  then reads at most 0.29 mV and 0.003% in every held deck at every corner, where seven periods
+  read up to 0.82 mV at ss_hot, and the held common mode sits within 0.16 mV of where fifteen
+  periods put it.
 
 A single-corner offset run needs ``--samples 0``, because the offset rows carry 30 samples and
 ``signoff sim`` otherwise starts all of them.
