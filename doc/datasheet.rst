@@ -20,12 +20,14 @@ high R and C; ss_cold: 1.7 V, -40 C, high R and C; ff_cold: 1.9 V, -40 C, low R 
 
 Since that run the drawn blocks are simulated from Magic's extraction with the parallel
 fingers of each device joined (each device is its finger with m and mult at the finger count),
-which costs 1.4 to 1.6 times less and moves no figure by more than its reading noise, and the
-held decks integrate with Gear. ``bash .ci/run`` on a clean clone at commit c30c4b0 read every
+which costs 1.4 to 1.6 times less and moves the settling, gain, noise and phase margins by no
+more than their reading noise, and the held decks integrate with Gear. ``bash .ci/run`` on a clean clone at commit 0498d81 read every
 row of the performance table within its reading noise of the figures below, except two. The
 SFDR at ff_cold reads 73.6 dB at 5 MS/s and 74.4 dB at 10 MS/s, where the SFDR deck's former
-4 us pre-roll reads 73.6 and 73.9 dB on the same netlists, and the held output common mode reads
-6.30 mV from vcm in held phase 1 at ss_hot, against 5 mV, where the trapezoidal rule had read
+4 us pre-roll reads 73.6 and 73.9 dB on the same netlists, so the 3.6 dB lost at 5 MS/s came with
+the joined netlists; its largest spur lies beside the tone (bin 14), as it did at ff_cold before,
+and its cause is not yet known. The held output common mode reads
+6.14 mV from vcm in held phase 1 at ss_hot, against 5 mV, where the trapezoidal rule had read
 4.45 mV through its ringing. The README gives that run's figures.
 
 A user who reruns a bench runs ``make layout`` first, which writes the joined netlists into

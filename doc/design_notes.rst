@@ -557,7 +557,8 @@ the same phase reads -3.83 mV at 0.5 ns and -3.79 mV at 0.1 ns. At ss_hot the ru
 4.41 mV in phase 1 at 0.5 ns, where Gear reads 6.30 mV at 0.5 ns and 6.23 mV at 0.1 ns, and
 the trapezoidal rule 6.62 mV at 0.1 ns. The held decks now integrate with Gear, and the loop
 and noise decks read the same held point to the digit. Held phase 1 then sits 6.30 mV above
-vcm at ss_hot, against the 5 mV of loop_op_common_mode and noise_op_common_mode, which stand in
+vcm at ss_hot (6.14 mV once the hold moved to eight periods, clean-clone run at commit 0498d81),
+against the 5 mV of loop_op_common_mode and noise_op_common_mode, which stand in
 signoff/pending. Phase 1 sits 4.4 to 8.2 mV above phase 2 at every corner (-1.34 and 4.56 mV
 at tt, 1.37 and 6.30 at ss_hot, -0.97 and 3.39 at ss_cold, -3.83 and 4.41 at ff_cold), so a
 vcmref setting would leave ss_hot and ff_cold on the limit at once. The mend is the charge
@@ -641,8 +642,13 @@ are the transient's own for the stage deck and the whole run's for the settle de
      - 14.9 / 15.1
      - 10.2 / 11.8
 
-The joined netlists cost 1.4 to 1.6 times less and move no figure by more than its reading
-noise. The held point itself is the same in both (phase 1 at ss_hot 6.31 mV with Magic's
+The joined netlists cost 1.4 to 1.6 times less and move no figure of the table by more than
+its reading noise. The SFDR at ff_cold is the exception outside it: 73.6 dB at 5 MS/s in the
+clean-clone run at commit c30c4b0 against 77.2 dB with Magic's netlists at commit 3c0c993, and
+the SFDR deck's former 4 us pre-roll reads the same 73.6 dB on the joined netlists, so the
+drop came with the netlists and not with the pre-roll. The largest spur lies in bin 14 beside
+the tone, which a harmonic would not give, as the review found at ff_cold before; it is not
+yet explained. The held point itself is the same in both (phase 1 at ss_hot 6.31 mV with Magic's
 netlist, 6.30 mV joined). The offset row is a new mismatch draw with the joined netlists, since
 each joined device draws once for its whole area where Magic's single fingers drew once each:
 its 3 sigma reads -4.32 to +3.79 mV (30 samples at commit 30b770c, shortened offset deck),
@@ -703,9 +709,8 @@ Cost of CI
 every process that make and signoff wait for. The table gives each bench group's CPU-minutes,
 before this work as the design review read them from the clean-clone run at commit fec4381
 (37.2 minutes on an idle 8-core machine), and after it from the clean-clone run at commit
-c30c4b0 (27.6 minutes on 8 cores shared with other simulations), as the user and system time
-of each ngspice process read from /proc while the run went on. The plan's budget is given
-beside them.
+0498d81 (21.5 minutes on 8 cores), as the user and system time of each ngspice process read
+from /proc while the run went on. The plan's budget is given beside them.
 
 .. list-table::
    :header-rows: 1
@@ -713,27 +718,27 @@ beside them.
    * - Group
      - Runs
      - fec4381
-     - c30c4b0
+     - 0498d81
      - Budget
    * - SFDR
      - 6
      - 75
-     - 40.8
+     - 37.9
      - 44
    * - offset
      - 30
      - 47
-     - 27.5
+     - 24.1
      - 16
    * - noise
      - 4
      - 16
-     - 8.4
+     - 5.2
      - 9
    * - loop
      - 4
      - 15
-     - 9.9
+     - 5.9
      - 9
    * - stage
      - 8
@@ -743,47 +748,49 @@ beside them.
    * - start-up
      - 4
      - 20
-     - 4.5
+     - 4.4
      - 6
    * - force
      - 4
      - 10
-     - 4.9
+     - 5.1
      - 6
    * - settling
      - 8
      - 7.5
-     - 7.2
+     - 6.8
      - 5
    * - device-level configuration
-     - 15
-     - 
-     - 7.7
-     - 
+     - 12
+     -
+     - 4.7
+     -
    * - clock, gain, test-mode loop, hold, power, faults
-     - 
-     - 
-     - 8.0
-     - 
-   * - model, logic, flow, layout, tests
-     - 
-     - 
-     - 6.5
-     - 
+     -
+     -
+     - 7.3
+     -
+   * - model, logic, flow, layout, tests, drawn blocks' own configurations
+     -
+     -
+     - 7.2
+     -
    * - whole make test
-     - 
+     -
      - about 230
-     - 131.7
+     - 114.8
      - 120
 
-The aim of 120 CPU-minutes is missed by 12. The offset group is the largest part of it: its
-30 samples run 4.0 us each, which the .ic values do not let come down to the 3 us of the budget
-(see "Records no longer than their checks need"). The settle deck's ten periods of pre-roll,
-which its new settled check needs, cost 2 CPU-minutes over its budget. The 37.2-minute run at
+The whole meets the aim of 120 CPU-minutes, about an hour on 2 cores. The offset group stays
+above its budget: its 30 samples run 4.0 us each, which the .ic values do not let come down to
+the 3 us of the budget (see "Records no longer than their checks need"). The settle deck's ten
+periods of pre-roll, which its new settled check needs, cost 1.8 CPU-minutes over its budget.
+A clean-clone run at commit c30c4b0, with the held decks still at fifteen periods, took 131.7
+CPU-minutes in 27.6 minutes on 8 cores shared with other simulations. The 37.2-minute run at
 fec4381 is from the review of the 10 MS/s design. The same commit run again here on 4 cores
 shared with other runs took 284 CPU-minutes for the stage configuration alone and stopped when
 its 10 MS/s SFDR run at ff_cold reached signoff's 30-minute time-out, so the longest single run
 also sets a limit on a slow machine.
 
-The first clean-clone run of this work stopped after ``make test`` had passed, because the
-awk line that prints the cost named one of its variables system, which is awk's own function.
+The run at c30c4b0 stopped after ``make test`` had passed, because the awk line that prints
+the cost named one of its variables system, which is awk's own function.

@@ -23,7 +23,7 @@ Rows Y1 to Y13 are from ``signoff run signoff/tamset.toml`` at commit 3c0c993, w
 redrawn at its new sizes and the CMFB and the array extracted as before, and from
 ``signoff run signoff/tamset_devices.toml`` at the same commit for the schematic rows. Rows
 that name another run are from that run. Rows Z1 to Z12 are from ``bash .ci/run`` on a clean
-clone at commit c30c4b0.
+clone at commit 0498d81.
 
 .. list-table::
    :header-rows: 1
@@ -369,9 +369,9 @@ clone at commit c30c4b0.
        joined (m and mult at the finger count, design note "Joined fingers took a wide
        device's corner"), and the offset, force, start-up, SFDR and settle records are no
        longer than their settled checks need.
-     - .ci/run prints the wall and CPU-minutes of make test: 27.6 minutes and 131.7
-       CPU-minutes on a clean clone at commit c30c4b0; the design notes keep the cost by
-       bench group (entry "Cost of CI").
+     - .ci/run prints the wall and CPU-minutes of make test: 21.5 minutes and 114.8
+       CPU-minutes on 8 cores on a clean clone at commit 0498d81; the design notes keep the
+       cost by bench group (entry "Cost of CI").
    * - Z5
      - The settle deck has no settled check at its record start, and the power deck prints
        its period but nothing checks it against its clock.
@@ -392,12 +392,12 @@ clone at commit c30c4b0.
        capacitance against Magic's.
      - the array's layout fault is caught by lvs on the joined netlist, the C2-switch and
        logic faults by their rows, and signoff's lvs and pex pass on the three joined
-       netlists (clean-clone run at commit c30c4b0).
+       netlists (clean-clone run at commit 0498d81).
    * - Z12
      - With joined fingers SFDR stays near 44 CPU-minutes, and later rows add about 20, so
        the whole lands above 120 CPU-minutes.
      - minor
      - The cost is recorded by bench group in the design notes against the aim, and each
        new row states its cost.
-     - 131.7 CPU-minutes against the aim of 120, with the offset group at 27.5 against its
-       16 (design note "Cost of CI").
+     - 114.8 CPU-minutes against the aim of 120, with the offset group at 24.1 against its
+       16 and the settle group at 6.8 against its 5 (design note "Cost of CI").

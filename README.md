@@ -31,7 +31,7 @@ inject no signal-dependent charge.
 
 ## Results
 
-Every figure below is from `bash .ci/run` on a clean clone at commit c30c4b0, in which the OTA,
+Every figure below is from `bash .ci/run` on a clean clone at commit 0498d81, in which the OTA,
 the CMFB and the capacitor array are simulated from their layouts, extracted by Magic with
 capacitance only and with the parallel fingers of each device joined, and the bias, switches,
 clock generator, test multiplexer and logic from their schematics with estimated wire loads
@@ -44,9 +44,9 @@ project's own, the 10 MS/s rows among them.
 |---|---|---|---|---|---|---|
 | sample error against 4.00 x input, % of 1.4 V | extracted core | 1 | 0.106 | 0.141 | 0.089 | 0.141 |
 | sample error at 10 MS/s, % of 1.4 V (project) | extracted core | 1 | 0.131 | 0.175 | 0.122 | 0.129 |
-| settling error at 90 ns, 1.4 Vpp step, % | extracted core | 0.1 | 0.0015 | 0.0004 | 0.0024 | 0.0025 |
-| settling error at 45 ns (stretch), % | extracted core | 0.1 | 0.0010 | 0.041 | 0.0015 | 0.0054 |
-| settling error where clk rises at 10 MS/s, % (project) | extracted core | 0.1 | 0.0034 | 0.047 | 0.0058 | 0.0016 |
+| settling error at 90 ns, 1.4 Vpp step, % | extracted core | 0.1 | 0.0015 | 0.0004 | 0.0024 | 0.0003 |
+| settling error at 45 ns (stretch), % | extracted core | 0.1 | 0.0010 | 0.041 | 0.0015 | 0.0019 |
+| settling error where clk rises at 10 MS/s, % (project) | extracted core | 0.1 | 0.0034 | 0.047 | 0.0058 | 0.0015 |
 | closed-loop gain, V/V | extracted core | 3.96 to 4.04 | 3.991 | 3.989 | 3.993 | 3.990 |
 | gain, 30 mismatch samples, V/V | extracted core | 3.96 to 4.04 | 3.989 to 3.992 | | | |
 | phase margin, differential loop, degrees | extracted core | 55 | 85.9 | 88.1 | 90.5 | 84.3 |
@@ -59,7 +59,7 @@ project's own, the 10 MS/s rows among them.
 | power, clocks running, 5 MS/s / 10 MS/s, mW | extracted core | 4.5 at tt | 1.33 / 1.35 | | | |
 | start-up from a 1 us supply ramp, us | extracted core | 10 | 2.2 | 2.2 | 2.0 | 2.0 |
 | output valid after clk rises (p2 falls), ns | extracted core | | 1.13 | 1.55 | 1.42 | 0.84 |
-| held common mode, worse phase, from vcm, mV (project) | extracted core | 5 | 4.56 | **6.30** | 3.39 | 4.41 |
+| held common mode, worse phase, from vcm, mV (project) | extracted core | 5 | 4.46 | **6.14** | 3.54 | 4.54 |
 | held test-bus drift over 2 us at 125 C, input-referred, mV (project) | extracted core | 0.5 | | 0.349 | | |
 | gain of the sample held in force mode (project) | extracted core | 3.96 to 4.04 | 3.990 | 3.988 | 3.989 | 3.991 |
 | model against transistors at 90 ns, % of 1.4 V | model, extracted core | 0.05 | 0.004 | 0.013 | 0.001 | 0.002 |
@@ -81,7 +81,7 @@ signed off on its own by the logic bench (Icarus testbench and reset test) and t
 (the kit's stock OpenROAD flow).
 
 One row is not met. The held common mode, in bold, misses its 5 mV at ss_hot in held phase 1
-(6.30 mV). Earlier runs read 4.45 mV there because the held decks integrated with the
+(6.14 mV). Earlier runs read 4.45 mV there because the held decks integrated with the
 trapezoidal rule, whose ringing moved that reading by about 2 mV; the held decks now use Gear,
 which reads the same at a 0.5 and a 0.1 ns step. The rows loop_op_common_mode and
 noise_op_common_mode therefore stand in signoff/pending, which CI prints, and
@@ -91,8 +91,8 @@ signoff/pending also holds the same row of the crossings record, with every bloc
 ### Cost of CI
 
 `.ci/run` prints the wall time and the CPU time (user and system) of `make test`. At commit
-c30c4b0 on 8 cores, shared with other simulations, it took 27.6 minutes and 131.7
-CPU-minutes, about 66 minutes on a 2-core machine. At commit fec4381, before the fingers were
+0498d81 on 8 cores it took 21.5 minutes and 114.8 CPU-minutes, about an hour on a 2-core
+machine. At commit fec4381, before the fingers were
 joined and the records shortened, the stage configuration alone took 284 CPU-minutes on 4 cores
 shared with other runs and stopped when its 10 MS/s SFDR run at ff_cold reached signoff's
 30-minute time-out, and an earlier clean-clone run on an idle 8-core machine took 37.2 minutes
