@@ -142,7 +142,7 @@ failing check is listed in signoff/pending, which CI prints.
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit a block, and the top level tamset.spice |
 | layout/ | one Magic Tcl script a drawn block (OTA, CMFB, capacitor array); `make layout` writes build/layout/ |
-| rtl/, flow/ | test-mode sequencer in SystemVerilog, its Yosys script, the SPICE writer, the logic bench's runner and the OpenROAD flow script with its configuration |
+| rtl/, flow/ | test-mode sequencer in SystemVerilog, its Yosys script, the SPICE writer, the logic bench's runner, the OpenROAD flow script with its configuration, the Magic extraction of a drawn block and the script that joins its fingers |
 | benches/ | ngspice decks, one a figure group, with shared bench conditions in .inc files, and the logic testbenches under benches/logic/ |
 | tamset/ | behavioural model and its bench, measurement code (settling, SFDR, noise, offset) and the datasheet plots |
 | signoff/ | the configurations (stage, device-level, one for each drawn block, crossings), the locked limits copy and the pending list |
