@@ -31,10 +31,11 @@ and its cause is not yet known. The held output common mode reads
 4.45 mV through its ringing. The README gives that run's figures.
 
 A user who reruns a bench runs ``make layout`` first, which writes the joined netlists into
-build/layout/, and then ``signoff sim signoff/tamset.toml BENCH --corner CORNER``. A bench at
-one corner takes from about 30 CPU-seconds (gain) to 2.5 CPU-minutes (loop, noise), the SFDR
-deck about 7 CPU-minutes at 5 MS/s, and the offset deck about 55 CPU-seconds a sample; the
-offset deck needs ``--samples 0`` for a single run, since its rows carry 30 samples.
+build/layout/, and then ``signoff sim signoff/tamset.toml BENCH --corner CORNER``. In the
+clean-clone run at commit 0498d81 a bench at one corner took from about 30 CPU-seconds (gain)
+to 1.5 CPU-minutes (loop, noise), an SFDR run about 6 CPU-minutes, and the offset deck about
+50 CPU-seconds a sample. The offset deck needs ``--samples 0`` for a single run, since its rows
+carry 30 samples.
 
 Pins
 ----

@@ -506,19 +506,25 @@ The drawn blocks are simulated from Magic's capacitance-only extraction with the
 fingers of each transistor joined (``flow/join_fingers.py``, run by the target that builds the
 block's GDS). The first joined netlists wrote each device as one instance of the whole width
 with nf fingers. They ran the settle deck at tt and 10 MS/s in 38.9 CPU-seconds against 58.8
-with Magic's 260 single fingers of the OTA, and read the same settling within 0.0004%. The
-held output common mode, however, moved by 4.8 mV at ss_cold and 5.7 mV at ff_cold (loop
-deck, phase 1 at ff_cold 8.56 mV against 2.81 mV with Magic's netlist), and not at tt. The
+with Magic's 260 single fingers of the OTA, and read the same settling within 0.0004%
+(``signoff sim`` under GNU time, one run at a time, in clones at fec4381 with and without the
+join, on a machine shared with other runs). The held output common mode, however, moved by
+4.8 mV at ss_cold and 5.7 mV at ff_cold, and not at tt (loop deck at commit 61cc915 against
+the clean-clone run at fec4381, both under the trapezoidal rule; phase 1 at ff_cold 8.56 mV
+against 2.81 mV). The
 kit's transistor models scale a corner's threshold shift by a factor in 1/w of the instance,
-so an nf device takes the corner of a device as wide as all its fingers. A 60 um nfet of
-twelve fingers at l = 1.4 um (the OTA's sink) carried 1.66% more current than twelve single
-5 um fingers at ss_cold, 1.38% less at ff_cold and the same at tt, while the bias block's
+so an nf device takes the corner of a device as wide as all its fingers. In a device deck
+run by hand with the models and init file that signoff uses, a 60 um nfet of twelve fingers
+at l = 1.4 um (the OTA's sink) carried 1.66% more current than twelve single 5 um fingers at
+ss_cold, 1.38% less at ff_cold and the same at tt, while the bias block's
 replicas are single fingers. Each joined device is now its finger with m and mult at the
 finger count: m gives the current of every finger at its own corner, exactly, and mult gives
 the mismatch term the whole area, so the one draw that the copies share has the spread of the
 whole device, as an nf instance has (one sink run by hand at ss_cold over 16 seeds: 0.94% of
-current with m and mult, 1.05% as nf, 2.2% for a single finger). The held common mode then reads within 0.3 mV of Magic's netlist at
-every corner. The schematic still carries nf devices, so the schematic configurations keep
+current with m and mult, 1.05% as nf, 2.2% for a single finger). The held common mode then
+reads within 0.3 mV of Magic's netlist at every corner (loop deck at commit 30b770c against the
+run at fec4381, both under the trapezoidal rule), and within 0.01 mV at ss_hot under Gear (see
+"Joined netlists against Magic's"). The schematic still carries nf devices, so the schematic configurations keep
 the wide device's corner.
 
 Floating substrate under the joined array
@@ -526,7 +532,8 @@ Floating substrate under the joined array
 
 The capacitor array has no substrate tap, and Magic names its substrate VSUBS. Left as a node
 of its own in the joined netlist, it floated at DC, and every held operating point failed as
-singular (loop deck at tt, cmc 52 mV from its transient level). The join ties it to the
+singular (loop deck at tt at commit cbf754f, cmc 52 mV from its transient level). The join
+ties it to the
 array's vss, as the chip's substrate is.
 
 Joined netlist changed with each extraction
@@ -534,14 +541,16 @@ Joined netlist changed with each extraction
 
 Magic lists the devices and capacitors of one layout in a different order on each
 extraction, and the noise deck's held transient at ss_hot failed its first time step with one
-order and ran with another. The join now sorts the devices and capacitors and orders the nets
+order and ran with another (two clones at commit 58fe5e9 whose extractions differed only in
+order). The join now sorts the devices and capacitors and orders the nets
 of each, so the same layout gives the same netlist.
 
 Held start at ss_hot with the joined core
 -----------------------------------------
 
 With the joined core the noise deck's first held transient at ss_hot still stopped at 2.6e-16
-s (time step too small on vcm). Its operating point had come from true gmin stepping after
+s (time step too small on vcm; noise deck at commit 30b770c, and by hand with the clock quiet
+for its first period). Its operating point had come from true gmin stepping after
 Newton from zero and dynamic gmin stepping failed. A clock quiet for its first period did not
 help. Every held transient now starts with noopiter, so its operating point comes from gmin
 stepping at once, and every held deck starts at every corner.
@@ -660,6 +669,8 @@ Records no longer than their checks need
 Each transient starts from the same .ic values and passes the settled check at its record
 start (output common mode within 1 mV, period-mean supply current within 0.1%). The pre-rolls
 were cut as far as that check passes with 30% of margin at every corner, the check unchanged.
+The figures below are from ``signoff sim`` of each deck at every corner and rate on the joined
+netlists, between commits 30b770c and 0498d81, and the 30 offset samples at commit 30b770c.
 
 - Offset and force. Under the trapezoidal rule the output common mode at ff_cold wandered by
   0.7 mV from period to period through the pre-roll, so two like instants read up to 1.05 mV
