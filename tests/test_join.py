@@ -121,13 +121,16 @@ def test_unknown_element_fails(tmp_path):
         joined(tmp_path, extraction=extraction)
 
 
-def test_untied_substrate_goes_to_vss(tmp_path):
+def joined_array(tmp_path, ports):
     schematic = tmp_path / "schematic.spice"
-    schematic.write_text(".subckt join_array tp b1p vss\n.ends\n")
+    schematic.write_text(f".subckt join_array {ports}\n.ends\n")
     output = tmp_path / "join_array.spice"
     join_fingers.main(["join_fingers.py", str(schematic), str(CASES / "join_array.spice"), str(output)])
-    lines = output.read_text().splitlines()
-    assert "Cw1 b1p vss 20.38f" in lines
+    return output.read_text().splitlines()
+
+
+def test_untied_substrate_goes_to_vss(tmp_path):
+    lines = joined_array(tmp_path, "tp b1p vss")
     assert not any("VSUBS" in line for line in lines)
     # the substrate's capacitance to vss itself is gone
     assert [line for line in lines if line.startswith("C")] == ["Cw0 b1p tp 1.2f", "Cw1 b1p vss 20.38f"]
@@ -135,8 +138,5 @@ def test_untied_substrate_goes_to_vss(tmp_path):
 
 
 def test_untied_substrate_without_a_vss_port_fails(tmp_path):
-    schematic = tmp_path / "schematic.spice"
-    schematic.write_text(".subckt join_array tp b1p gnd\n.ends\n")
     with pytest.raises(SystemExit, match="no vss port"):
-        join_fingers.main(["join_fingers.py", str(schematic), str(CASES / "join_array.spice"),
-                           str(tmp_path / "join_array.spice")])
+        joined_array(tmp_path, "tp b1p gnd")
