@@ -91,8 +91,9 @@ signoff/pending also holds the same row of the crossings record, with every bloc
 ### Cost of CI
 
 `.ci/run` prints the wall time and the CPU time (user and system) of `make test`. At commit
-0498d81 on 8 cores it took 21.5 minutes and 114.8 CPU-minutes, about an hour on a 2-core
-machine. At commit fec4381, before the fingers were
+0498d81 on 8 cores shared with other simulations it took 21.5 minutes and 114.8
+CPU-minutes, and at commit 2bbb25c (documents changed only) on an otherwise idle 8-core machine
+16.2 minutes and 99.3 CPU-minutes, about 50 minutes on a 2-core machine. At commit fec4381, before the fingers were
 joined and the records shortened, the stage configuration alone took 284 CPU-minutes on 4 cores
 shared with other runs and stopped when its 10 MS/s SFDR run at ff_cold reached signoff's
 30-minute time-out, and an earlier clean-clone run on an idle 8-core machine took 37.2 minutes
