@@ -90,12 +90,12 @@ foreach side {1 -1} {
 
         # devices
         if {$column == 0} {
-            device $nname $nfet $x $row_n $flip w 0.6 l 0.5 nf 1 topc 0 {*}$ring
-            device $pname $pfet $x $row_p $flip w 2 l 0.35 nf 1 botc 0 {*}$ring
-            set n_gate_top -0.305
-            set p_gate_bottom [expr {$row_p + 1.025}]
-            set line_bottom 0.25
-            set line_top [expr {$row_p - 0.9}]
+            device $nname $nfet $x $row_n $flip w 0.85 l 0.5 nf 1 topc 0 {*}$ring
+            device $pname $pfet $x $row_p $flip w 2.25 l 0.35 nf 1 botc 0 {*}$ring
+            set n_gate_top -0.43
+            set p_gate_bottom [expr {$row_p + 1.15}]
+            set line_bottom 0.3
+            set line_top [expr {$row_p - 1.025}]
         } else {
             device $nname $nfet $x $row_n $flip w 1 l 0.5 nf 1 topc 0 {*}$ring
             device $pname $pfet $x $row_p $flip w 2 l 0.35 nf 1 botc 0 {*}$ring
@@ -150,7 +150,7 @@ for {set column 0} {$column < 4} {incr column} {
     }
 }
 rect metal1 -0.2 [expr {$row_p - 0.15}] 0.2 [expr {$row_p + 0.15}]
-rect nwell -11.955 [expr {$row_p - 1.92}] 11.955 [expr {$row_p + 1.92}]
+rect nwell -11.955 [expr {$row_p - 2.05}] 11.955 [expr {$row_p + 2.05}]
 
 # substrate and well ties from the rings to vss and vdd, at the row ends and on the axis
 foreach x {-11.765 0.0 11.765} {

@@ -45,16 +45,19 @@ xm15 cmsn p2 cmc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 xm16 cmsn p2b cmc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * charge dummies on cmc, source and drain shorted, gates on the opposite phase
-* cmc sits near 0.7 v, where the nmos of each cmc gate carries most of the channel charge when
-* cold and the pmos gains on it when hot. the sizes set held phase 1 within 5 mv of vcm from
-* -40 to 125 c: half-size dummies left fast_hot at -9.4 mv and ff_cold at +5.2 mv
-* 0.6 of xm11, takes back its channel charge as p2 falls
-xm17 cmc p2b cmc vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
-* equal to xm12, takes back its channel charge as p2b rises
-xm18 cmc p2 cmc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cmc floats in phase 1, so the charge left on it as p2 falls moves held phase 1 by that charge
+* over 2 cc. the ota's cmc gates also need cmc about 0.5 mv higher in phase 1, where its inputs
+* sit at vcm and not 9 to 13 mv above it, and their 0.6 pf or more takes that charge from cc,
+* which lifts phase 1 by up to 4 mv. the dummies leave up to 0.75 fc on cmc as p2 falls to pay
+* for it, so the two held phases sit within 0.6 mv of each other from -40 to 125 c
+* 0.85 of xm11, sized with xm18 for the charge above
+xm17 cmc p2b cmc vss sky130_fd_pr__nfet_01v8_lvt w=0.85 l=0.5 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
+* 1.125 of xm12: the pfet's channel charge grows when hot, and the extra width evens the
+* residue between -40 and 125 c
+xm18 cmc p2 cmc vdd sky130_fd_pr__pfet_01v8_lvt w=2.25 l=0.35 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
 * as xm17
-xm19 cmc p2b cmc vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xm19 cmc p2b cmc vss sky130_fd_pr__nfet_01v8_lvt w=0.85 l=0.5 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
 * as xm18
-xm20 cmc p2 cmc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm20 cmc p2 cmc vdd sky130_fd_pr__pfet_01v8_lvt w=2.25 l=0.35 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
 
 .ends
