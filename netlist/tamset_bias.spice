@@ -39,9 +39,10 @@ xm13 csrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1.05 ad=4.35 as=4.35 pd=30.
 xm14 vcmref vbpc csrc vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * a seventeenth of the nmos cascode, at its current density
 xm15 vcmref vbnc csink vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
-* a cmc sink unit made 2% wider: vcmref sits 2 mV low, which centres the held output common
-* mode between the two phases now that the cmc halves carry 50 of 170 uA
-xm16 csink vcmref vss vss sky130_fd_pr__nfet_01v8 w=5.1 l=1.4 ad=1.479 as=1.479 pd=10.78 ps=10.78
+* a cmc sink unit made 3% wider, which sets vcmref a few mv low. the two held phases now sit
+* together, but the level at which the sink halves balance cmc moves by 5.7 mv between ff at
+* -40 c and ss at 125 c, and this width centres the held output common mode between them
+xm16 csink vcmref vss vss sky130_fd_pr__nfet_01v8 w=5.15 l=1.4 ad=1.4935 as=1.4935 pd=10.88 ps=10.88
 
 * tail and sink gate level
 * one of the 34 units of the pmos source
