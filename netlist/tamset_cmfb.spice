@@ -47,7 +47,7 @@ xm16 cmsn p2b cmc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=
 * charge dummies on cmc, source and drain shorted, gates on the opposite phase
 * cmc floats in phase 1, so the charge left on it as p2 falls moves held phase 1 by that charge
 * over 2 cc. the ota's cmc gates also need cmc about 0.5 mv higher in phase 1, where its inputs
-* sit at vcm and not 9 to 13 mv above it, and their 0.6 pf or more takes that charge from cc,
+* sit at vcm and not up to 16 mv above it, and their 0.6 pf or more takes that charge from cc,
 * which lifts phase 1 by up to 4 mv. the dummies leave up to 0.75 fc on cmc as p2 falls to pay
 * for it, so the two held phases sit within 0.6 mv of each other from -40 to 125 c
 * 0.85 of xm11, sized with xm18 for the charge above
