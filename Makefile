@@ -54,11 +54,14 @@ layout-plots: deps layout
 	mkdir -p doc/plots
 	for cell in $(DRAWN); do $${PYTHON_EXE:-python3} flow/layout_png.py build/layout/$$cell.gds doc/plots/layout_$${cell#tamset_}.png || exit 1; done
 
-# once outside CI: each block's shortest bench at the crossings of the specification's ranges
-crossings: deps logic
+# once outside CI: each block's shortest bench at the crossings of the specification's ranges,
+# on the extracted core as in CI, and the OTA's device rows on its schematic
+crossings: deps logic layout
 	mkdir -p build
-	signoff run signoff/crossings/tamset_crossings.toml -j $(JOBS) > build/crossings.log 2>&1; \
-		status=$$?; cat build/crossings.log; exit $$status
+	status=0; \
+	for config in tamset_crossings tamset_crossings_devices; do \
+		signoff run signoff/crossings/$$config.toml -j $(JOBS) || status=1; \
+	done > build/crossings.log 2>&1; cat build/crossings.log; exit $$status
 
 # SFDR with the tone in bin 61 of 128, outside CI
 sfdr61: deps logic layout
