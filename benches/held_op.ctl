@@ -1,20 +1,26 @@
 * held operating point of the phase in $phase, for the .control block of a held-phase deck.
 * The deck sets vsup and cmc_default first and includes this inside its loop over phases.
 
-* the phase under test is held from 1500 ns (phase 2) or 1600 ns (phase 1) and read 150 ns into it
+* the phase under test is held from 1500 ns (phase 2) or 1600 ns (phase 1) after the first clk
+* edge and read 150 ns into it
+let hold_rise = @vclk[pulse][2] + 1600n
+let hold_step = hold_rise + 0.2n
+set hold_rise = "$&hold_rise"
+set hold_step = "$&hold_step"
 if $phase = 2
-  alter @vclk_hold[pwl] = [ 0 0 1600n 0 1600.2n 0 ]
+  alter @vclk_hold[pwl] = [ 0 0 $hold_rise 0 $hold_step 0 ]
   alter vclk_hold dc = 0
   set p1_rail = 0
   set p2_rail = $vsup
-  set stop = 1650n
+  let tran_stop = hold_rise + 50n
 else
-  alter @vclk_hold[pwl] = [ 0 0 1600n 0 1600.2n $vsup ]
+  alter @vclk_hold[pwl] = [ 0 0 $hold_rise 0 $hold_step $vsup ]
   alter vclk_hold dc = $vsup
   set p1_rail = $vsup
   set p2_rail = 0
-  set stop = 1750n
+  let tran_stop = hold_rise + 150n
 end
+set stop = "$&tran_stop"
 alter vhold_cmc dc = $cmc_default
 alter vhold_tp dc = 0.9
 alter vhold_tn dc = 0.9
@@ -54,7 +60,7 @@ end
 * Phase 2 holds clk low over that rise, but its record up to it is the same as phase 1.
 define point(t) floor(mean(time lt t)*length(time) + 0.5)
 define at(y, t) y[point(t) - 1] + (y[point(t)] - y[point(t) - 1])*(t - time[point(t) - 1])/(time[point(t)] - time[point(t) - 1])
-let hold_rise = 1600n
+let hold_rise = $hold_rise
 let clock = 200n
 let voc_tran = (v(vop) + v(von))/2
 let charge = integ(-i(vdd))

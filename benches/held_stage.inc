@@ -38,6 +38,8 @@ vhold_b1p hold_b1p 0 dc 0.9
 vhold_b1n hold_b1n 0 dc 0.9
 
 * eight periods, then a step that holds phase 1 where the analysis asks for it
-* every transient starts with clk low, because a start with clk high failed its first time step at ss_hot
-vclk clk_a 0 dc 0 pulse(0 {vdd} 0 0.2n 0.2n 99.8n 200n 8)
-vclk_hold clk_s clk_a dc 0 pwl(0 0 1600n 0 1600.2n 0)
+* every transient starts with clk low, because a start with clk high failed its first time step at ss_hot.
+* clk first rises at 5 ns, so the transient leaves the operating point before any edge. With the
+* edge at 0 the first time step failed on vcm at the 125 C crossings for some orderings of one netlist.
+vclk clk_a 0 dc 0 pulse(0 {vdd} 5n 0.2n 0.2n 99.8n 200n 8)
+vclk_hold clk_s clk_a dc 0 pwl(0 0 1605n 0 1605.2n 0)
