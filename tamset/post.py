@@ -318,6 +318,19 @@ def tone_bin(folder):
     return int(value)
 
 
+def sfdr_samples(table, edges, start, stop):
+    """Differential output of each amplifying phase in the record, just before clk rises.
+
+    The output is read as the common mode of the settled check is, COMMON_MODE_LEAD ahead of
+    the rise. At ff_cold the next stage's sampling gates start to kick the output within the
+    clk edge, and samples read on the edge followed where the simulator put its points: about
+    0.4 mV rms from sample to sample, which set the SFDR there at 73.6 dB (5 MS/s) with the
+    largest spur in no harmonic's bin, where the same record read 0.5 ns earlier gives 91.4 dB.
+    """
+    _, read, _, _ = end_of_phase2_samples(table, edges, start, stop)
+    return measure.value_at(table["time"], table["vod"], read - COMMON_MODE_LEAD)
+
+
 def sfdr():
     folder = run_folder()
     signal_bin = tone_bin(folder)
@@ -328,7 +341,7 @@ def sfdr():
     start = SFDR_PREROLL_PERIODS * period
     stop = start + SFDR_SAMPLES * period
     settled_at_start(table, edges, start, stop, period)
-    _, _, _, vod = end_of_phase2_samples(table, edges, start, stop)
+    vod = sfdr_samples(table, edges, start, stop)
     if vod.size != SFDR_SAMPLES:
         raise MeasurementError(f"{vod.size} samples in the record, expected {SFDR_SAMPLES}")
     emit("amplitude_v", (vod.max() - vod.min()) / 2)
