@@ -5,14 +5,18 @@ tamset settling, 1.4 Vpp differential step, amplifying phase held for 2 us
 .include $ROOT/benches/loads.inc
 .param cmc_start=0.713
 .param clock_period=200n
+.param clock_duty=0.5
 
 xdut vdd 0 vip vin vop von vcm iref clk rst_n test_en test_sel1 test_sel0 atp atn tamset
 
-* ten periods and a half, then clk held low so the last amplifying phase lasts 2 us; the
-* common mode takes about eight periods from the .ic values to settle within the post step's 1 mV
-vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n {clock_period/2 - 0.2n} {clock_period} 11)
+* ten periods and the high part of an eleventh, then clk held low so the last amplifying phase
+* lasts 2 us; the common mode takes about eight periods from the .ic values to settle within the
+* post step's 1 mV
+vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n {clock_duty*clock_period - 0.2n} {clock_period} 11)
 vperiod period 0 dc {clock_period}
 rperiod period 0 1meg
+vduty duty 0 dc {clock_duty}
+rduty duty 0 1meg
 vrst rst_s 0 pwl(0 0 50n 0 51n {vdd})
 vten ten_s 0 0
 vsel1 sel1_s 0 0
@@ -34,7 +38,9 @@ save v(vop) v(von) v(vip_s) v(vin_s) v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(clk) i(
 let period = @vperiod[dc]
 let period_ns = 1e9*period
 echo "clock_period_ns = $&period_ns"
-let stop = 10.5*period + 2.1u
+let duty = @vduty[dc]
+echo "clock_duty = $&duty"
+let stop = (10 + duty)*period + 2.1u
 tran 0.1n $&stop 0 0.5n
 let vod = v(vop) - v(von)
 let vid = v(vip_s) - v(vin_s)

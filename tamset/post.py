@@ -22,8 +22,12 @@ SFDR_SAMPLES = 128
 # the offset, force, startup, gain and hold decks keep the fixed times in ns that they were written
 # with for this period, so their post steps fail at any other printed period
 FIXED_TIMES_PERIOD = 200e-9
-# the spacing of the clk rising edges may differ from the printed period by this share of it
+# the spacing of the clk rising edges, and each high time of clk, may differ from what the
+# deck printed by this share of the period
 PERIOD_TOLERANCE = 1e-3
+# decks that print no clock_duty line hold clk high for half the period
+DEFAULT_DUTY = 0.5
+NO_LINE = object()
 
 
 def run_folder():
@@ -56,12 +60,17 @@ def transient_cpu_seconds(folder):
     return sum(float(time) for time in times)
 
 
-def printed_value(folder, name):
-    """The number that the deck printed on its one `name = N` line of run.log."""
+def printed_value(folder, name, default=None):
+    """The number that the deck printed on its one `name = N` line of run.log.
+
+    A deck that prints no such line gives the default, where there is one.
+    """
     log = folder / "run.log"
     if not log.is_file():
         raise MeasurementError(f"{log}: no simulator log")
     found = re.findall(rf"^{re.escape(name)} = (.*?)[ \t]*$", log.read_text(), flags=re.M)
+    if not found and default is not None:
+        return default
     if len(found) != 1:
         raise MeasurementError(f"{log}: {len(found)} {name} lines, expected one")
     try:
@@ -73,14 +82,24 @@ def printed_value(folder, name):
     return value
 
 
-def clock_period(folder, table, vdd):
-    """Clock period in seconds, as the deck printed it on its clock_period_ns line.
+def clock(folder, table, vdd, default_duty=None):
+    """Clock period in seconds and the share of it that clk is high, as the deck printed them
+    on its clock_period_ns and clock_duty lines.
 
-    The record's clk must agree: every spacing of its rising edges equals the printed period.
+    A deck with no clock_duty line is taken at default_duty, and fails where there is none.
+    The record's clk must agree: every spacing of its rising edges equals the printed period,
+    and every high time the printed share of it.
     """
     period = printed_value(folder, "clock_period_ns") * 1e-9
     if period <= 0:
         raise MeasurementError(f"printed clock period {period * 1e9:g} ns is not positive")
+    duty = printed_value(folder, "clock_duty", NO_LINE if default_duty is not None else None)
+    if duty is NO_LINE:
+        duty, stated = default_duty, f"a deck with no clock_duty line is taken at {default_duty:g}"
+    else:
+        stated = f"the deck printed a duty of {duty:g}"
+    if not 0 < duty < 1:
+        raise MeasurementError(f"printed clock duty {duty:g} is not a share of the period")
     if "clk" not in table:
         raise MeasurementError("the record has no clk column to check the printed period against")
     rises = measure.crossings(table["time"], table["clk"], vdd / 2, rising=True)
@@ -91,7 +110,21 @@ def clock_period(folder, table, vdd):
     if abs(worst - period) > PERIOD_TOLERANCE * period:
         raise MeasurementError(f"clk rising edges {worst * 1e9:.4g} ns apart, "
                                f"the deck printed a period of {period * 1e9:.4g} ns")
-    return period
+    falls = measure.crossings(table["time"], table["clk"], vdd / 2, rising=False)
+    falls = falls[falls > rises[0]]
+    whole = rises[:falls.size]
+    high = falls[:whole.size] - whole
+    if high.size == 0:
+        raise MeasurementError("no whole clk pulse in the record to check the printed duty")
+    worst = high[np.argmax(np.abs(high - duty * period))]
+    if abs(worst - duty * period) > PERIOD_TOLERANCE * period:
+        raise MeasurementError(f"clk high for {worst * 1e9:.4g} ns, {stated} ({duty * period * 1e9:.4g} ns)")
+    return period, duty
+
+
+def clock_period(folder, table, vdd):
+    """Clock period in seconds of a deck whose readings do not depend on the duty."""
+    return clock(folder, table, vdd, DEFAULT_DUTY)[0]
 
 
 def fixed_times_period(folder, table, vdd, bench):
@@ -187,9 +220,10 @@ def output_valid(table, edges, vdd):
 STAGE_FINE_WINDOW = 7.5e-9
 
 
-def within_fine_window(name, times, period):
-    half = period / 2
-    after = times - np.floor(times / half + 1e-9) * half
+def within_fine_window(name, times, period, duty):
+    into = times - np.floor(times / period + 1e-9) * period
+    high = duty * period
+    after = np.where(into >= high * (1 - 1e-9), into - high, into)
     if np.any(after > STAGE_FINE_WINDOW):
         raise MeasurementError(f"{name} {after.max() * 1e9:.3g} ns after a clk edge, "
                                f"past the {STAGE_FINE_WINDOW * 1e9:g} ns of fine time steps")
@@ -199,13 +233,13 @@ def stage():
     folder = run_folder()
     table = measure.read_table(folder / "stage.dat", ["time", "vod", "vid", "p1", "p1e", "p2", "clk", "ns", "nsb"])
     vdd = supply()
-    period = clock_period(folder, table, vdd)
+    period, duty = clock(folder, table, vdd)
     edges = phase_edges(table, vdd)
     for name, times in edges.items():
-        within_fine_window(name, times, period)
+        within_fine_window(name, times, period, duty)
     for name in ("ns", "nsb"):
         for rising in (True, False):
-            within_fine_window(name, measure.crossings(table["time"], table[name], vdd / 2, rising), period)
+            within_fine_window(name, measure.crossings(table["time"], table[name], vdd / 2, rising), period, duty)
     # twelve levels after a pre-roll of four periods
     _, _, vid, vod = end_of_phase2_samples(table, edges, 4 * period, 16 * period)
     if vid.size != 12:
@@ -227,18 +261,18 @@ def power():
     print(f"clk rises every {period * 1e9:g} ns, as printed")
 
 
-def clk_read_of_held_phase(table, vdd, period, edge):
+def clk_read_of_held_phase(table, vdd, period, duty, edge):
     """Where clk would rise at the end of the held amplifying phase that starts at edge.
 
-    The deck holds clk low after its last falling edge, so the instant is that edge plus half
-    the period. It must fall after p2 rose and inside the record.
+    The deck holds clk low after its last falling edge, so the instant is that edge plus the
+    low part of the period. It must fall after p2 rose and inside the record.
     """
     falls = measure.crossings(table["time"], table["clk"], vdd / 2, rising=False)
     if falls.size == 0:
         raise MeasurementError("no clk falling edge in the record")
     if edge < falls[-1]:
         raise MeasurementError("p2 rose before the last clk fall, so the held amplifying phase is missing")
-    read = falls[-1] + period / 2
+    read = falls[-1] + (1 - duty) * period
     if read <= edge:
         raise MeasurementError("clk would rise before p2 rose")
     if read >= table["time"][-1]:
@@ -256,7 +290,7 @@ def settle():
     table = measure.read_table(folder / "settle.dat",
                                ["time", "vod", "vid", "voc", "isupply", "p1", "p1e", "p2", "clk"])
     vdd = supply()
-    period = clock_period(folder, table, vdd)
+    period, duty = clock(folder, table, vdd)
     edges = phase_edges(table, vdd)
     if edges["p2_rise"].size == 0:
         raise MeasurementError("no amplifying phase in the record")
@@ -265,7 +299,7 @@ def settle():
     final = measure.value_at(table["time"], table["vod"], table["time"][-1])[0]
     # the output of the last whole amplifying phase before the held one
     _, _, _, before = end_of_phase2_samples(table, edges, 0.0, edge - 0.75 * period)
-    read = clk_read_of_held_phase(table, vdd, period, edge)
+    read = clk_read_of_held_phase(table, vdd, period, duty, edge)
     print(f"amplifying phase from {edge * 1e9:.2f} ns, previous sample {before[-1]:+.5f} V, final {final:+.5f} V")
     emit("step_v", final - before[-1])
     emit("error_pct", measure.settling_error_pct(table["time"], table["vod"], edge, 90e-9, final))
