@@ -154,17 +154,17 @@ proc ring_trunk {x bus_y ring_y} {
 # Rings of one supply sit 1.0 um apart (nmos) or 1.9 um (pmos, nwell 1.37 apart),
 # nmos to pmos 2.0 um. The nmos cascodes sit 1 um above the pair so that their gate
 # bus runs through the pair between its tail bus and its top pads.
-place sinks nfet_01v8 1.75 0 5.5 1.4 34
-place tail nfet_01v8 1.75 8.07 5.5 1.4 34
-place ncasp nfet_01v8 0.5 17.14 5.5 0.5 12
-place dummy_left nfet_01v8_lvt 12.02 16.14 7.7 0.75 2
-place pair nfet_01v8_lvt 15.92 16.14 7.7 0.75 28
-place dummy_right nfet_01v8_lvt 46.86 16.14 7.7 0.75 2
-place ncasn nfet_01v8 50.98 17.14 5.5 0.5 12
-place pcasp pfet_01v8 2.05 27.41 11 0.5 34
-place pcasn pfet_01v8 32.05 27.41 11 0.5 34
-place sources_a pfet_01v8 7.7 41.97 16.5 1.05 34
-place sources_b pfet_01v8 7.7 62.03 16.5 1.05 34
+place sinks nfet_01v8 1.75 0 5.4 1.4 34
+place tail nfet_01v8 1.75 7.97 5.4 1.4 34
+place ncasp nfet_01v8 0.5 16.94 5.4 0.5 12
+place dummy_left nfet_01v8_lvt 12.02 15.94 7.56 0.75 2
+place pair nfet_01v8_lvt 15.92 15.94 7.56 0.75 28
+place dummy_right nfet_01v8_lvt 46.86 15.94 7.56 0.75 2
+place ncasn nfet_01v8 50.98 16.94 5.4 0.5 12
+place pcasp pfet_01v8 2.05 27.07 10.8 0.5 34
+place pcasn pfet_01v8 32.05 27.07 10.8 0.5 34
+place sources_a pfet_01v8 7.7 41.43 16.2 1.05 34
+place sources_b pfet_01v8 7.7 61.19 16.2 1.05 34
 
 # sinks xm10 to xm13
 # Drain strips alternate sinkp and sinkn, sinkp taking the left end, so the two

@@ -6,52 +6,55 @@ xm1 iref iref vb0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8
 * bias unit, 10u
 xm2 vb0 vb0 vss vss sky130_fd_pr__nfet_01v8 w=5 l=1.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
+* every mirror leg copies one finger of the ota, 1.08 units, and not the unit: a finger of
+* another width sits elsewhere in its model bin, which put cmc 13 mV from vcmref
+
 * pmos source bias
-* bias unit, its drain sits near the diode level
-xm3 vbp vb0 vss vss sky130_fd_pr__nfet_01v8 w=5 l=1.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* one bias unit of the pmos source, whose 34 fingers are 1.1 units each
-xm4 psrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1.05 ad=4.35 as=4.35 pd=30.58 ps=30.58
-* the pmos cascode at its current density, 10 of its 187u
-xm5 vbp vbpc psrc vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* a tail finger, 1.08 units, its drain sits near the diode level
+xm3 vbp vb0 vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=1.4 ad=1.566 as=1.566 pd=11.38 ps=11.38
+* one of the 34 fingers of the pmos source
+xm4 psrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16.2 l=1.05 ad=4.698 as=4.698 pd=32.98 ps=32.98
+* the pmos cascode at its current density
+xm5 vbp vbpc psrc vdd sky130_fd_pr__pfet_01v8 w=21.6 l=0.5 ad=6.264 as=6.264 pd=43.78 ps=43.78
 
 * pmos cascode bias
-* bias unit
-xm6 vbpc vb0 vss vss sky130_fd_pr__nfet_01v8 w=5 l=1.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* a tail finger, 1.08 units
+xm6 vbpc vb0 vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=1.4 ad=1.566 as=1.566 pd=11.38 ps=11.38
 * triode, sets the pmos source vds near vdsat + 80 mV
-xm7 ptri vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.7 ad=0.696 as=0.696 pd=5.38 ps=5.38
-* the pmos cascode at its current density, 10 of its 187u
-xm8 vbpc vbpc ptri vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm7 ptri vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2.59 l=0.7 ad=0.7511 as=0.7511 pd=5.76 ps=5.76
+* the pmos cascode at its current density
+xm8 vbpc vbpc ptri vdd sky130_fd_pr__pfet_01v8 w=21.6 l=0.5 ad=6.264 as=6.264 pd=43.78 ps=43.78
 
 * nmos cascode bias
-* one bias unit of the pmos source, whose 34 fingers are 1.1 units each
-xm9 nsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1.05 ad=4.35 as=4.35 pd=30.58 ps=30.58
-* the pmos cascode at its current density, 10 of its 187u
-xm10 vbnc vbpc nsrc vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* the nmos cascode at its current density, 10 of its 187u
-xm11 vbnc vbnc ntri vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* one of the 34 fingers of the pmos source
+xm9 nsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16.2 l=1.05 ad=4.698 as=4.698 pd=32.98 ps=32.98
+* the pmos cascode at its current density
+xm10 vbnc vbpc nsrc vdd sky130_fd_pr__pfet_01v8 w=21.6 l=0.5 ad=6.264 as=6.264 pd=43.78 ps=43.78
+* the nmos cascode at its current density
+xm11 vbnc vbnc ntri vss sky130_fd_pr__nfet_01v8 w=3.78 l=0.5 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
 * triode, sets the sink vds near vdsat + 110 mV
-xm12 ntri vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm12 ntri vbnc vss vss sky130_fd_pr__nfet_01v8 w=1.08 l=1.7 ad=0.3132 as=0.3132 pd=2.74 ps=2.74
 
 * cmfb reference level
-* one bias unit of the pmos source, whose 34 fingers are 1.1 units each
-xm13 csrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1.05 ad=4.35 as=4.35 pd=30.58 ps=30.58
-* the pmos cascode at its current density, 10 of its 187u
-xm14 vcmref vbpc csrc vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* the nmos cascode at its current density, 10 of its 187u
-xm15 vcmref vbnc csink vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
-* a cmc sink unit made 2% wider: vcmref sits 2 mV low, which centres the held output common
-* mode between the two phases now that the cmc halves carry 55 of 187 uA
-xm16 csink vcmref vss vss sky130_fd_pr__nfet_01v8 w=5.1 l=1.4 ad=1.479 as=1.479 pd=10.78 ps=10.78
+* one of the 34 fingers of the pmos source
+xm13 csrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16.2 l=1.05 ad=4.698 as=4.698 pd=32.98 ps=32.98
+* the pmos cascode at its current density
+xm14 vcmref vbpc csrc vdd sky130_fd_pr__pfet_01v8 w=21.6 l=0.5 ad=6.264 as=6.264 pd=43.78 ps=43.78
+* the nmos cascode at its current density
+xm15 vcmref vbnc csink vss sky130_fd_pr__nfet_01v8 w=3.78 l=0.5 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
+* a cmc sink finger made 2% wider: vcmref sits 2 mV low, which centres the held output common
+* mode between the two phases now that the cmc halves carry 54 of 184 uA
+xm16 csink vcmref vss vss sky130_fd_pr__nfet_01v8 w=5.51 l=1.4 ad=1.5979 as=1.5979 pd=11.6 ps=11.6
 
 * tail and sink gate level
-* one bias unit of the pmos source, whose 34 fingers are 1.1 units each
-xm17 nbsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1.05 ad=4.35 as=4.35 pd=30.58 ps=30.58
-* the pmos cascode at its current density, 10 of its 187u
-xm18 vbn vbpc nbsrc vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* the nmos cascode at its current density, 10 of its 187u
-xm19 vbn vbnc nbsink vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
-* bias unit, replica of the sink at its own vds
-xm20 nbsink vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* one of the 34 fingers of the pmos source
+xm17 nbsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16.2 l=1.05 ad=4.698 as=4.698 pd=32.98 ps=32.98
+* the pmos cascode at its current density
+xm18 vbn vbpc nbsrc vdd sky130_fd_pr__pfet_01v8 w=21.6 l=0.5 ad=6.264 as=6.264 pd=43.78 ps=43.78
+* the nmos cascode at its current density
+xm19 vbn vbnc nbsink vss sky130_fd_pr__nfet_01v8 w=3.78 l=0.5 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
+* a sink finger, replica of the sink at its own vds
+xm20 nbsink vbn vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=1.4 ad=1.566 as=1.566 pd=11.38 ps=11.38
 
 * wire loads, estimates
 cw1 vbn vss 20f
