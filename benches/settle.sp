@@ -3,7 +3,8 @@ tamset settling, 1.4 Vpp differential step, amplifying phase held for 2 us
 .include $ROOT/build/tamset_logic.spice
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/loads.inc
-.param cmc_start=0.713
+* cmc starts near its ff_cold level (0.72 V), the corner whose common mode settles last here
+.param cmc_start=0.725
 .param clock_period=200n
 .param clock_duty=0.5
 
