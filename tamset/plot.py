@@ -77,7 +77,7 @@ def sfdr(table_path, output, label):
     signal_bin = post.tone_bin(folder)
     edges = post.phase_edges(table, vdd)
     start = post.SFDR_PREROLL_PERIODS * period
-    vod = post.sfdr_samples(table, edges, start, start + post.SFDR_SAMPLES * period)
+    _, _, _, vod = post.end_of_phase2_samples(table, edges, start, start + post.SFDR_SAMPLES * period)
     spectrum = measure.spectrum_db(vod)
     spectrum -= spectrum.max()
     figure, axis = plt.subplots(figsize=(7, 3.5))

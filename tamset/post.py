@@ -159,12 +159,18 @@ def following(times, after):
     return times[index]
 
 
+# outputs are read this far ahead of the clk rise
+COMMON_MODE_LEAD = 0.5e-9
+
+
 def end_of_phase2_samples(table, edges, start, stop):
     """Differential output at the end of each amplifying phase, with the input sampled before it.
 
-    The output is read where clk rises, the instant at which the next stage opens its
-    sampling gate, while the loop still holds; the input is read where p1e fell, the
-    sampling instant.
+    The output is read COMMON_MODE_LEAD ahead of where clk rises, the instant at which the next
+    stage opens its sampling gate, because at ff_cold that stage's gates kick the output within
+    the clk edge, and a reading on the edge followed where the simulator put its points (about
+    0.4 mV rms over the SFDR record, with its largest spur in no harmonic's bin). The input is
+    read where p1e fell, the sampling instant. read holds the clk rises.
     """
     sample_fall = edges["p1e_fall"][(edges["p1e_fall"] > start) & (edges["p1e_fall"] < stop)]
     if sample_fall.size == 0:
@@ -175,7 +181,7 @@ def end_of_phase2_samples(table, edges, start, stop):
     if np.any(read > following(edges["p2_fall"], sample_fall)):
         raise MeasurementError("p2 fell before clk rose")
     vid = measure.value_at(table["time"], table["vid"], sample_fall)
-    vod = measure.value_at(table["time"], table["vod"], read)
+    vod = measure.value_at(table["time"], table["vod"], read - COMMON_MODE_LEAD)
     return sample_fall, read, vid, vod
 
 
@@ -321,8 +327,6 @@ def gain():
     emit("gain", (vod[high].mean() - vod[low].mean()) / (vid[high].mean() - vid[low].mean()))
 
 
-COMMON_MODE_LEAD = 0.5e-9
-
 
 def settled_at_start(table, edges, start, again, period):
     """Output common mode and mean supply current at the record start against a later sample.
@@ -352,19 +356,6 @@ def tone_bin(folder):
     return int(value)
 
 
-def sfdr_samples(table, edges, start, stop):
-    """Differential output of each amplifying phase in the record, just before clk rises.
-
-    The output is read as the common mode of the settled check is, COMMON_MODE_LEAD ahead of
-    the rise. At ff_cold the next stage's sampling gates start to kick the output within the
-    clk edge, and samples read on the edge followed where the simulator put its points: about
-    0.4 mV rms from sample to sample, which set the SFDR there at 73.6 dB (5 MS/s) with the
-    largest spur in no harmonic's bin, where the same record read 0.5 ns earlier gives 91.4 dB.
-    """
-    _, read, _, _ = end_of_phase2_samples(table, edges, start, stop)
-    return measure.value_at(table["time"], table["vod"], read - COMMON_MODE_LEAD)
-
-
 def sfdr():
     folder = run_folder()
     signal_bin = tone_bin(folder)
@@ -375,7 +366,7 @@ def sfdr():
     start = SFDR_PREROLL_PERIODS * period
     stop = start + SFDR_SAMPLES * period
     settled_at_start(table, edges, start, stop, period)
-    vod = sfdr_samples(table, edges, start, stop)
+    _, _, _, vod = end_of_phase2_samples(table, edges, start, stop)
     if vod.size != SFDR_SAMPLES:
         raise MeasurementError(f"{vod.size} samples in the record, expected {SFDR_SAMPLES}")
     emit("amplitude_v", (vod.max() - vod.min()) / 2)
