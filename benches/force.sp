@@ -35,7 +35,7 @@ srelayn force_n atn relay 0 tester_relay
 
 .control
 set num_threads=1
-* ngspice's own sparse solver: KLU stalls in the first nanoseconds of the extracted core at tt
+* no option klu: KLU stalls in the first nanoseconds of the extracted core at tt, so ngspice's own sparse solver runs
 set wr_singlescale
 set wr_vecnames
 option numdgt=10

@@ -39,7 +39,7 @@ vccmc cmc_cin 0 dc 0.7 ac 0
 
 .control
 set num_threads=1
-* ngspice's own sparse solver: KLU stalls in the first nanoseconds of the extracted core at tt
+* no option klu: KLU stalls in the first nanoseconds of the extracted core at tt, so ngspice's own sparse solver runs
 set wr_singlescale
 set wr_vecnames
 option numdgt=10

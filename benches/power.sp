@@ -22,7 +22,7 @@ vinn vin_s vcm sin(0 -0.0875 {13/(128*clock_period)})
 
 .control
 set num_threads=1
-* ngspice's own sparse solver: KLU stalls in the first nanoseconds of the extracted core at tt
+* no option klu: KLU stalls in the first nanoseconds of the extracted core at tt, so ngspice's own sparse solver runs
 set wr_singlescale
 set wr_vecnames
 save v(vdd) i(vdd) v(clk)

@@ -31,7 +31,7 @@ vinn vin_s vcm pwl(0 0.0875 {9.75*clock_period} 0.0875 {9.75*clock_period + 1n} 
 
 .control
 set num_threads=1
-* ngspice's own sparse solver: KLU stalls in the first nanoseconds of the extracted core at tt
+* no option klu: KLU stalls in the first nanoseconds of the extracted core at tt, so ngspice's own sparse solver runs
 set wr_singlescale
 set wr_vecnames
 option numdgt=10

@@ -28,7 +28,7 @@ xdut vdd 0 vip vin vop von vcm iref clk rst_n test_en test_sel1 test_sel0 atp at
 
 .control
 set num_threads=1
-* ngspice's own sparse solver: KLU stalls in the first nanoseconds of the extracted core at tt
+* no option klu: KLU stalls in the first nanoseconds of the extracted core at tt, so ngspice's own sparse solver runs
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
