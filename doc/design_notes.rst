@@ -713,15 +713,210 @@ netlists, between commits 30b770c and 0498d81, and the 30 offset samples at comm
 A single-corner offset run needs ``--samples 0``, because the offset rows carry 30 samples and
 ``signoff sim`` otherwise starts all of them.
 
+Held phases set apart by the charge left on cmc
+-----------------------------------------------
+
+The held output common mode missed its 5 mV at ss_hot in phase 1 (+6.14 mV, with +1.23 mV in
+phase 2), and phase 1 sat 4.4 to 8.2 mV above phase 2 at every corner (clean-clone CI run at
+commit 0498d81). cmc floats at DC, and the OTA holds it where its sink halves balance, so the
+output common mode follows the charge stored on cmc. In phase 1 cmc sees only Cc, so a charge
+q_a left on it as p2 falls moves the output by q_a/(2 Cc). In phase 2 Cs joins it, and the
+charge of the two edges of a period cancels over the period, so phase 2 moves little.
+
+The error was taken apart on the extracted core with 0 V ammeters on every CMFB terminal and
+clock-wire capacitor that touches cmc, cmsp and cmsn, in scratch copies of the loop deck, and
+with cmc swept at each held point to find where the output sits at vcm (e2 and e1 below, cmc
+less vcmref in each phase). The charge was integrated over each edge of the last clocked
+period. Two parts set the phase-1 step: q_a, and a balance part, because the OTA's inputs sit
+at vcm in phase 1 and 10 to 16 mV above it in phase 2, so its cmc gates need cmc about 0.5 mV
+higher in phase 1 and take that charge from Cc. 2 Cc is 0.21 pF with the wires at typical MIM
+(0.24 pF high, 0.18 pF low).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - e2 / e1, mV
+     - q_a, fC
+     - q_a part, mV
+     - Balance part, mV
+     - Held phase 2 / phase 1, mV
+   * - ss_hot, before
+     - +1.17 / +1.64
+     - -0.60
+     - +2.48
+     - +2.44
+     - +1.22 / +6.14
+   * - ss_hot, after
+     - +2.22 / +2.72
+     - +0.45
+     - -1.84
+     - +2.22
+     - +2.33 / +2.71
+   * - ff_cold, before
+     - -4.49 / -3.94
+     - -0.79
+     - +4.33
+     - +3.91
+     - -3.71 / +4.54
+   * - ff_cold, after
+     - -3.68 / -3.11
+     - +0.68
+     - -3.71
+     - +4.03
+     - -2.81 / -2.39
+   * - ss_cold (slow_cold), before
+     - -1.35 / -0.80
+     - -0.46
+     - +1.89
+     - +2.47
+     - -0.83 / +3.53
+   * - ss_cold (slow_cold), after
+     - -0.52 / +0.06
+     - +0.47
+     - -1.93
+     - +2.30
+     - +0.05 / +0.42
+   * - fast_high_passives, before
+     - -4.42 / -3.94
+     - -0.73
+     - +2.99
+     - +3.03
+     - -4.01 / +2.01
+   * - fast_high_passives, after
+     - -3.62 / -3.11
+     - +0.75
+     - -3.10
+     - +3.05
+     - -3.16 / -3.22
+
+Before is commit fd9de3f and after is the CMFB at commit f7180bf, before the OTA was scaled
+for the 45/55 clock. Before the mend, q_a was made of -2.30 fC from the cmc-side nfets, +3.02 fC
+from the nfet dummies, +1.07 fC from the pfets, -2.12 fC from the pfet dummies and -0.28 fC
+through the clock wires (ss_hot). The sum of q_a with the charge of p2 rising and of p1
+falling on cms stayed within -0.18 to +0.03 fC per period, so phase 2 did not move with the
+mend, as the charge count says.
+
+The mend sizes the cmc dummies so that they leave about +0.5 to +0.75 fC on cmc as p2 falls,
+which pays for the balance part: the nfet dummies go from 0.6 to 0.85 um and the pfet dummies
+from 2 to 2.25 um. The pfet dummy's charge per um is eight times larger at 125 C than at
+-40 C, and its width was chosen from a straight-line fit of the measured charge per um of
+each dummy over the corners. The phase-1 step is now -0.15 to +0.58 mV at all seven
+conditions, against 4.4 to 8.2 mV. The nwell of the CMFB's pfet row grew from 1.92 to 2.05 um
+each side of the row, where the first redraw left two nwell.2a errors. Cc and Cs are
+unchanged, and so is the load on the outputs (4.94 fF of wire from cmc to each output).
+
+With the phases together, what is left is the level at which the sink halves balance cmc
+against vcmref, which moves by about 6 mV between ff at -40 C and ss at 125 C. With the
+plain unit as vcmref's sink, fast_high_passives read -5.71 / -5.89 mV, with 2% -3.99 / -4.09
+mV and with 3% -3.16 / -3.22 mV (loop deck, CMFB at f7180bf), so that unit is now 3% wider
+than the sink finger. After the OTA was scaled (below) the loop deck read, phase 2 / phase 1:
+tt -0.46 / -0.49, ss_hot +2.36 / +2.84, ss_cold +0.07 / +0.53, ff_cold -2.76 / -2.29,
+fast_hot -2.37 / -2.07, slow_low_passives +2.48 / +3.18 and fast_high_passives -3.06 /
+-3.01 mV (``signoff sim`` of the loop bench at commit 517b7e9, the crossings' corners added to
+a scratch copy of the configuration).
+
+Bias replicas off the OTA's finger width
+----------------------------------------
+
+For the 45/55 clock every finger of the OTA was first made 1.1 times wider, with the bias
+block's replicas left at the 5 um unit. The held output common mode then read 6.7 to 17.8 mV
+from vcm at every corner (``signoff run signoff/tamset.toml`` at commit 021c9e6), and cmc sat
+12.7 to 14.2 mV below vcmref in the ota bench, against -3.0 to +0.7 mV before. A 5.5 um finger
+and a 5 um unit sit at different points of the kit's model bin, so the mirror ratio was not
+the ratio of widths. Every mirror leg of the bias block now has the geometry of one OTA finger,
+with the reference diode still at the unit, and cmc sits -2.5 to +0.6 mV from vcmref (ota
+bench at all four corners). At 1.1 the power at 10 MS/s reached 1.505 mW, over the 1.5 mW
+target, so the OTA's fingers are 1.08 times their former width.
+
+Settling with a 45/55 clock
+---------------------------
+
+The amplifying phase is the low half of clk, so a clock source held to 45/55 can take 5 ns
+from it at 10 MS/s. With clk high for 55% of the period the settle deck read 0.112% at ss_hot
+on the design at commit fec4381. The settle and stage decks now take the duty as a parameter
+and print it beside the period, and the post steps check each clk high time against it. With
+every OTA finger 1.08 times wider (gm1 2.32 to 2.52 mS at ss_hot, ``signoff run
+signoff/tamset_devices.toml`` at commit 35cdc2f), the row settling_10msps_duty55 reads
+0.0694% at ss_hot, and the power at 10 MS/s and tt is 1.474 mW (``signoff run
+signoff/tamset.toml`` at commit e0e0bfc). The row costs 34 to 42 CPU-seconds a corner.
+
+At 45% the amplifying phase is longer and the sampling phase shorter. The stage deck read
+0.165% of sample error at ss_hot and 0.139% at ff_cold at 10 MS/s with unchanged
+non-overlap and output-valid time (``signoff sim`` at commit e0e0bfc), so the stage holds from
+45% to 55% at 10 MS/s. At 5 MS/s a 40% duty read 0.160% at ss_hot and 60% read 0.0018% where
+clk rises, with a 74.3 ns amplifying phase, at ss_hot alone. The settling row at 5 MS/s reads
+90 ns into the phase, which does not exist above a duty of about 52%.
+
+The settle deck's start at ff_cold
+----------------------------------
+
+With the scaled OTA the settle deck at ff_cold and 5 MS/s failed its check before the step:
+the output common mode moved 1.107 mV between two like instants, against 1 mV (``signoff run``
+at commit e0e0bfc). cmc settles at 0.69 V at ss_hot, 0.71 V at tt, 0.72 V at ff_cold and
+0.76 V at ss_cold, and the deck started it at 0.713 V. Started at 0.725 V, the check reads at
+most 0.84 mV at every corner and rate, the largest at ff_cold with the 55% duty (``signoff
+sim`` of the settle bench at commit 7063a7c). The other decks keep 0.713
+V, since their checks pass with it.
+
+Held start on the netlist's order
+---------------------------------
+
+The two failed starts of the held decks (the noise deck at slow_low_passives in the held
+transient of phase 2, and the loop deck at ss_hot with a 2.6% wider vcmref unit) no longer
+occur with the decks at commit fd9de3f, which start from gmin stepping (noopiter) and
+integrate with Gear. Both were reproduced on their old decks: the noise deck at commit 61cc915
+stopped at 1.0 fs on vcm, and the loop deck at commit 3c0c993 stopped for two of eight
+orderings of its netlist. Run directly in ngspice with signoff's settings for 20 ns, with the
+element lines of every tamset subcircuit shuffled with fixed seeds, the deck at 61cc915 with
+clk rising at 0 stopped in 4 of 12 orders at slow_low_passives and fast_hot. Every failure
+followed a start in which Newton from zero and dynamic gmin stepping failed and true gmin
+stepping took over. The held decks now also keep clk low for their first 5 ns, which ran
+every one of those orders, and 24 of 24 orders ran at slow_low_passives, fast_hot and ss_hot
+on the new deck. The quiet clock alone is not enough: without noopiter one order still
+stalled in the held transient at ss_hot. Every held figure moved by at most 0.022 mV and
+0.001 degree, and each held deck still ends with its own message when its held transient
+stops early.
+
+SFDR samples read on the next stage's kick
+------------------------------------------
+
+Under Gear the SFDR record at ff_cold had its largest spur beside the tone (bin 14, 73.6 dB
+at 5 MS/s and 74.4 dB at 10 MS/s). At ff_cold the next stage's sampling gates kick the output
+within the clk edge, by about 5 mV differential and 6 mV common mode within 0.1 ns of its
+midpoint, and the samples were read at that midpoint. Each sample then fell on the kick
+wherever the simulator's steps of 33 to 40 ps put it, which added about 0.4 mV rms of error
+from sample to sample, spread over every bin. Read 0.1 to 5 ns earlier, the same records
+give 91.3 to 91.4 dB at 5 MS/s and 87.3 to 87.7 dB at 10 MS/s, with the third harmonic
+largest, and the reading on the edge moves with the step limit where the earlier one does
+not. The output common mode and the supply current over the record showed no drift or beat.
+Every deck now reads the stage's output samples 0.5 ns before clk rises, as the settled check
+already did. The sample error moves with it, from 0.138% to 0.146% at ff_cold and from 0.160%
+to 0.176% at ss_hot (stage deck, ``signoff sim`` at commit 81ef35a against the run at
+e0e0bfc).
+
+Crossings on the extracted views
+--------------------------------
+
+The crossings configuration now takes the OTA, the CMFB and the capacitor array from their
+extracted layouts, as the stage configuration does, and ``make crossings`` builds them first.
+Its ota bench reads the OTA's devices by their schematic names, which the extraction
+renumbers, so that bench and its four rows moved to a schematic configuration of their own
+(signoff/crossings/tamset_crossings_devices.toml), as the lock corners' device rows did. Both
+take their corners from one file. ``make crossings`` at commit 517b7e9 met every row, the held
+output common mode at 3.18 mV at slow_low_passives.
+
 Cost of CI
 ----------
 
 .ci/run prints the wall time and the CPU time of ``make test``, which GNU time counts over
-every process that make and signoff wait for. The table gives each bench group's CPU-minutes,
-before this work as the design review read them from the clean-clone run at commit fec4381
-(37.2 minutes on an idle 8-core machine), and after it from the clean-clone run at commit
-0498d81 (21.5 minutes on 8 cores), as the user and system time of each ngspice process read
-from /proc while the run went on. The plan's budget is given beside them.
+every process that make and signoff wait for. The table gives each bench group's CPU-minutes
+as the design review read them from the clean-clone run at commit fec4381 (37.2 minutes on an
+idle 8-core machine), and from the clean-clone runs at commit 0498d81 (21.5 minutes on 8 cores)
+and at commit 87d0a92 (16.5 minutes on 8 cores shared with no other simulation), as the user
+and system time of each ngspice process read from /proc every 2 s while the run went on. The
+run at 87d0a92 has the OTA scaled for the 45/55 clock and the row settling_10msps_duty55. The
+plan's budget is given beside them.
 
 .. list-table::
    :header-rows: 1
@@ -730,72 +925,88 @@ from /proc while the run went on. The plan's budget is given beside them.
      - Runs
      - fec4381
      - 0498d81
+     - 87d0a92
      - Budget
    * - SFDR
      - 6
      - 75
      - 37.9
+     - 32.8
      - 44
    * - offset
      - 30
      - 47
      - 24.1
+     - 20.8
      - 16
    * - noise
      - 4
      - 16
      - 5.2
+     - 4.5
      - 9
    * - loop
      - 4
      - 15
      - 5.9
+     - 5.1
      - 9
    * - stage
      - 8
      - 15
      - 6.2
+     - 5.3
      - 9
    * - start-up
      - 4
      - 20
      - 4.4
+     - 3.9
      - 6
    * - force
      - 4
      - 10
      - 5.1
+     - 4.3
      - 6
    * - settling
-     - 8
+     - 8, now 12
      - 7.5
      - 6.8
+     - 7.7
      - 5
    * - device-level configuration
      - 12
      -
      - 4.7
+     - 4.5
      -
    * - clock, gain, test-mode loop, hold, power, faults
      -
      -
      - 7.3
+     - 6.4
      -
    * - model, logic, flow, layout, tests, drawn blocks' own configurations
      -
      -
      - 7.2
+     - 6.6
      -
    * - whole make test
      -
      - about 230
      - 114.8
+     - 101.9
      - 120
 
-The whole meets the aim of 120 CPU-minutes, about an hour on 2 cores. The offset group stays
-above its budget: its 30 samples run 4.0 us each, which the .ic values do not let come down to
-the 3 us of the budget (see "Records no longer than their checks need"). The settle deck's ten
-periods of pre-roll, which its new settled check needs, cost 1.8 CPU-minutes over its budget.
+The whole meets the aim of 120 CPU-minutes, about an hour on 2 cores, and the run at 87d0a92
+took 101.9 CPU-minutes with the new row's four settle runs (about 2.5 CPU-minutes) in it. The
+SFDR decks and records are the same in both runs, and the machine was shared with other
+simulations at 0498d81 and not at 87d0a92. The offset group stays above its budget: its 30
+samples run 4.0 us each, which the .ic values do not let come down to the 3 us of the budget
+(see "Records no longer than their checks need"). The settle group, with its ten periods of
+pre-roll and now the 55% duty row, is 2.7 CPU-minutes over its budget.
 A clean-clone run at commit c30c4b0, with the held decks still at fifteen periods, took 131.7
 CPU-minutes in 27.6 minutes on 8 cores shared with other simulations. The 37.2-minute run at
 fec4381 is from the review of the 10 MS/s design. The same commit run again here on 4 cores

@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was designed, and a second reading of t
 the specification added D1 and D2. The first whole-stage schematic was reviewed in turn (V1
 to V6), then the plan for the drawn core, the model and the logic (W1 to W5), and last the
 landed design with the plan for 10 MS/s (Y1 to Y13), and last the cost of CI and the
-simulation of the drawn blocks (Z1, Z5, Z9 and Z12; the other Z rows belong to work not yet
-built). Each row gives the failing case, its severity, the fix and the test or run that covers
+simulation of the drawn blocks (Z1, Z5, Z9 and Z12), then the held points and the clock's
+duty (Z2, Z3, Z4, Z6, Z8 and Z10; Z7 and Z11 belong to the power-down mode, not yet built). Each row gives the failing case, its severity, the fix and the test or run that covers
 it.
 
 Results are from ``signoff run signoff/tamset.toml`` at commit 8f65095, in which the OTA,
@@ -22,8 +22,9 @@ design before the OTA was scaled for 10 MS/s.
 Rows Y1 to Y13 are from ``signoff run signoff/tamset.toml`` at commit 3c0c993, with the OTA
 redrawn at its new sizes and the CMFB and the array extracted as before, and from
 ``signoff run signoff/tamset_devices.toml`` at the same commit for the schematic rows. Rows
-that name another run are from that run. Rows Z1 to Z12 are from ``bash .ci/run`` on a clean
-clone at commit 0498d81.
+that name another run are from that run. Rows Z1, Z5, Z9 and Z12 are from ``bash .ci/run`` on
+a clean clone at commit 0498d81, and rows Z2, Z3, Z4, Z6, Z8 and Z10 from the runs they
+name.
 
 .. list-table::
    :header-rows: 1
@@ -372,6 +373,37 @@ clone at commit 0498d81.
      - .ci/run prints the wall and CPU-minutes of make test: 21.5 minutes and 114.8
        CPU-minutes on 8 cores on a clean clone at commit 0498d81; the design notes keep the
        cost by bench group (entry "Cost of CI").
+   * - Z2
+     - The held output common mode misses its 5 mV at ss_hot in phase 1 (6.14 mV, clean-clone
+       run at commit 0498d81), and with every block schematic at two crossings, moving in
+       opposite directions, so no vcmref setting centres it.
+     - serious
+     - Taken apart on the extracted core: the charge left on cmc as p2 falls and the OTA's
+       need for a slightly higher cmc in phase 1 set phase 1 apart from phase 2. The cmc
+       dummies are sized to pay for both (design note "Held phases set apart by the charge
+       left on cmc"), and the vcmref unit is 3% wider to centre the corners.
+     - loop_op_common_mode and noise_op_common_mode at every corner, and at every crossing
+       in ``make crossings``; the phase-1 step is -0.15 to +0.58 mV at seven conditions.
+   * - Z3
+     - The noise deck stops in its first held time step at ss, 1.7 V, 125 C with low
+       passives, and the loop deck did at ss_hot with a 2.6% wider vcmref unit.
+     - serious
+     - Both came from starts that fell back to true gmin stepping, and both depend on the
+       netlist's element order. Every held deck starts from gmin stepping (noopiter),
+       integrates with Gear and keeps clk low for its first 5 ns, and ends with its own
+       message when its held transient stops early.
+     - every held deck at every lock corner and every crossing; 24 of 24 shuffled netlist
+       orders at slow_low_passives, fast_hot and ss_hot (design note "Held start on the
+       netlist's order").
+   * - Z4
+     - With clk high for 55% of the period at 10 MS/s the stage reads 0.112% where clk rises
+       at ss_hot, and the datasheet gives no duty range.
+     - serious
+     - The settle and stage decks take the duty as a parameter and print it, the post steps
+       check each clk high time against it, and the row settling_10msps_duty55 runs at
+       every corner. The datasheet gives 45% to 55% at both rates.
+     - settling_10msps_duty55; tests/test_post.py with records at 0.45, 0.5 and 0.55 and
+       one whose clk disagrees with the printed duty, which fails.
    * - Z5
      - The settle deck has no settled check at its record start, and the power deck prints
        its period but nothing checks it against its clock.
@@ -382,6 +414,24 @@ clone at commit 0498d81.
      - tests/test_post.py: a settle record whose common mode moves by 1.1 mV fails, one
        that moves by 0.9 mV passes; power records at 100 and 200 ns against the other
        printed period fail. The settle check reads 0.20 mV and 0.0056% at worst.
+   * - Z6
+     - Under Gear the SFDR record at ff_cold has its largest spur beside the tone, which a
+       harmonic would not give.
+     - minor
+     - The samples were read on the clk edge, where the next stage's sampling gates already
+       kick the output, and followed the simulator's steps there. Every deck now reads the
+       output samples 0.5 ns before clk rises.
+     - sfdr and sfdr_10msps at ff_cold, with the third harmonic largest (design note "SFDR
+       samples read on the next stage's kick").
+   * - Z8
+     - Two duty readings give an effective tau of 6.05 ns at ss_hot, so about 2% less tau
+       leaves 0.098% at 55%, which drawing the switch block would take back.
+     - serious
+     - Every OTA finger is 1.08 times wider (gm1 2.52 mS at ss_hot), with every bias mirror
+       leg at the geometry of one OTA finger, and the power at 10 MS/s stays within the 1.5
+       mW target.
+     - settling_10msps_duty55 at 0.0694% at ss_hot, power_10msps 1.474 mW at tt
+       (``signoff run signoff/tamset.toml`` at commit e0e0bfc).
    * - Z9
      - A joined netlist that is made apart from the GDS lets a fault whose build remakes the
        GDS run a patched layout against a clean netlist.
@@ -393,6 +443,14 @@ clone at commit 0498d81.
      - the array's layout fault is caught by lvs on the joined netlist, the C2-switch and
        logic faults by their rows, and signoff's lvs and pex pass on the three joined
        netlists (clean-clone run at commit 0498d81).
+   * - Z10
+     - The crossings configuration keeps every block schematic, which CI does not run, and
+       about 4.6 mV of the 6.23 mV held miss is the schematic's.
+     - serious
+     - The crossings configuration takes the drawn cells with their layout and extracted
+       keys, and the OTA's device rows move to a schematic crossings configuration of their
+       own.
+     - ``make crossings`` at commit 517b7e9: both configurations end SIGNOFF PASS.
    * - Z12
      - With joined fingers SFDR stays near 44 CPU-minutes, and later rows add about 20, so
        the whole lands above 120 CPU-minutes.
