@@ -3,12 +3,15 @@ Crossings
 
 The specification's ranges are checked at their four lock corners in CI. Its crossings, where
 process, supply, temperature and the passives pull apart, are run once outside CI by
-``make crossings``, which runs ``signoff run signoff/crossings/tamset_crossings.toml`` with
-every block schematic and its estimated wire loads. The record below is from that run at
-commit 83b7fd0 (``make crossings JOBS=6``), with the OTA scaled for 10 MS/s. It ended SIGNOFF
-FAIL on one row, noise_op_common_mode at slow_cold and fast_high_passives, which signoff/pending
-lists. Every figure is from the schematic. Results, failures too, are copied from the run
-folders under build/signoff/tamset_crossings/spec/.
+``make crossings``. It runs ``signoff run signoff/crossings/tamset_crossings.toml`` with the
+OTA, the CMFB and the capacitor array extracted from their layouts, as CI simulates them, and
+the other blocks from their schematics with estimated wire loads, and then the OTA's device
+rows, which read its devices by their schematic names, in
+``signoff/crossings/tamset_crossings_devices.toml`` on the schematic. The record below is from
+that run at commit f11edba (``make crossings JOBS=3``), whose netlists and benches are those of
+the clean-clone CI run at commit 87d0a92. Both configurations ended SIGNOFF PASS. Results,
+failures too, are copied from the run folders under build/signoff/tamset_crossings/spec/ and
+build/signoff/tamset_crossings_devices/spec/.
 
 Corners
 -------
@@ -57,30 +60,30 @@ Results
      - fast_hot
      - slow_low_passives
      - fast_high_passives
-   * - ota_gain (ota), dB
+   * - ota_gain (ota, schematic), dB
      - at least 66
-     - 68.24
-     - 66.09
-     - 66.74
-     - 68.18
-   * - ota_gain_swing (ota), dB
+     - 68.28
+     - 66.20
+     - 66.70
+     - 68.41
+   * - ota_gain_swing (ota, schematic), dB
      - at least 60
      - 66.17
-     - 61.21
-     - 61.19
-     - 67.10
-   * - ota_headroom (ota), mV
+     - 61.16
+     - 61.03
+     - 67.28
+   * - ota_headroom (ota, schematic), mV
      - at least 50
-     - 61.01
-     - 78.59
-     - 81.01
-     - 60.67
-   * - ota_gm1 (ota), mS
+     - 62.22
+     - 80.09
+     - 82.25
+     - 62.10
+   * - ota_gm1 (ota, schematic), mS
      - at least 2.14
-     - 3.155
-     - 2.351
-     - 2.316
-     - 3.228
+     - 3.458
+     - 2.555
+     - 2.522
+     - 3.531
    * - switch_input_tau (switch), ns
      - at most 4
      - 2.770
@@ -89,71 +92,76 @@ Results
      - 1.198
    * - clock_nonoverlap (clock), ns
      - at least 1
-     - 2.281
-     - 2.128
-     - 2.786
-     - 1.317
+     - 2.296
+     - 2.133
+     - 2.793
+     - 1.329
    * - clock_nonoverlap_max (clock), ns
      - at most 3
-     - 2.389
-     - 2.224
-     - 2.865
-     - 1.385
+     - 2.405
+     - 2.232
+     - 2.878
+     - 1.392
    * - clock_p1e_lead (clock), ns
      - at least 0.5
-     - 1.337
-     - 1.139
-     - 1.430
-     - 0.785
+     - 1.339
+     - 1.140
+     - 1.433
+     - 0.787
    * - function (stage), sample error, % of 1.4 V
      - at most 1
-     - 0.0797
-     - 0.1456
-     - 0.1404
-     - 0.1101
+     - 0.138
+     - 0.187
+     - 0.194
+     - 0.130
    * - function_input_common_mode (stage), %
      - at most 1
-     - 0.0813 (+50 mV), 0.0789 (-50 mV)
+     - 0.144 (+50 mV), 0.169 (-50 mV)
      -
      -
      -
    * - settling_10msps (settle), error where clk rises at 10 MS/s, %
      - at most 0.1
-     - 0.0045
-     - 0.0060
-     - 0.0104
-     - 0.0025
+     - 0.0038
+     - 0.0062
+     - 0.0100
+     - 0.0022
    * - stage_output_valid (stage), ns
      - at least 0.3
-     - 0.962
-     - 0.708
-     - 1.078
-     - 0.457
+     - 0.920
+     - 0.700
+     - 1.063
+     - 0.475
    * - noise (noise), uV rms
      - at most 600
      -
      -
-     - 520.3
+     - 514.6
      -
-   * - noise_op_common_mode (noise), mV, phase 2 / phase 1
+   * - noise_op_common_mode (noise), mV from vcm, phase 2 / phase 1
      - at most 5
-     - 6.23 / 4.00 (missed)
-     - 0.07 / 2.89
-     - 4.74 / 3.37
-     - 0.44 / 5.29 (missed)
+     - +0.07 / +0.53
+     - -2.37 / -2.07
+     - +2.48 / +3.18
+     - -3.06 / -3.01
 
-The noise bench printed a total of 369.4 uV at slow_cold, 512.9 uV at fast_hot and 337.8 uV
+The noise bench printed a total of 366.2 uV at slow_cold, 506.0 uV at fast_hot and 335.4 uV
 at fast_high_passives, where no row gates it.
 
 Failures
 --------
 
-The run at commit 83b7fd0 missed noise_op_common_mode: held phase 2 sat 6.23 mV below vcm at
-slow_cold and held phase 1 5.29 mV above it at fast_high_passives. slow_cold has the conditions
-of the lock's ss_cold, where the extracted core reads 1.61 and 1.89 mV, so the held common mode
-moves by several millivolts between the OTA's schematic and its layout (design notes, "Held
-common mode at the crossings"). It is listed in signoff/pending and not yet mended. The record
-before the OTA was scaled (commit 9e02877) met every row, with 4.65 mV at slow_cold at worst.
+The run at commit 83b7fd0, with every block schematic, missed noise_op_common_mode: held phase
+2 sat 6.23 mV below vcm at slow_cold and held phase 1 5.29 mV above it at fast_high_passives.
+slow_cold has the conditions of the lock's ss_cold, where the extracted core read 1.61 and 1.89
+mV, so the held common mode moved by several millivolts between the OTA's schematic and its
+layout (design notes, "Held common mode at the crossings"). The crossings are now judged on
+the extracted core, as CI is. On that view the run at commit 6bad1cb still missed the row at
+slow_low_passives (7.83 mV in phase 1), where the charge left on cmc as p2 falls set phase 1
+apart from phase 2. The CMFB's resized dummies mend it (design notes, "Held phases set apart
+by the charge left on cmc"), and the run at commit 517b7e9 and the run above met every row. The
+record before the OTA was scaled (commit 9e02877) met every row, with 4.65 mV at slow_cold at
+worst.
 
 The run at commit ef23418 missed noise_op_common_mode at the two 125 C crossings: held phase 1
 put the output common mode 9.20 mV from vcm at fast_hot and 5.37 mV at slow_low_passives,
@@ -195,6 +203,8 @@ SFDR at 10 MS/s at ss_hot and ss_cold
 
 CI runs the 10 MS/s SFDR row at tt and ff_cold only, to keep its run time. ``make sfdr10`` runs
 the same deck at the other two lock corners, with the OTA, CMFB and capacitor array extracted.
-At commit 3c0c993 it read 75.49 dB at ss_hot and 80.02 dB at ss_cold (largest spur the third
-harmonic, bin 39, at both), against 60 dB, and the settled checks at the record start passed
-at both corners (0.006 and 0.014 mV of common mode).
+At commit f11edba it read 75.08 dB at ss_hot (largest spur the third harmonic, bin 39) and
+81.95 dB at ss_cold (the fifth, folded into bin 63), against 60 dB, and the settled checks at
+the record start passed at both corners (0.17 and 0.19 mV of common mode). The samples are read
+0.5 ns before clk rises since commit 81ef35a. At commit 3c0c993, with the OTA before its last
+scaling and the samples read on the clk edge, it read 75.49 and 80.02 dB.

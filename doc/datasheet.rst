@@ -13,26 +13,23 @@ Every figure says where it comes from. "Extracted core" figures were simulated i
 the OTA, the CMFB and the capacitor array taken from their layouts, extracted by Magic with
 capacitance only, and the other blocks from their schematics with estimated wire loads.
 "Schematic" figures keep every block schematic, and "model" figures come from the behavioural
-model. Unless a figure names another run, it is from ``signoff run signoff/tamset.toml`` at
-commit 3c0c993, at the corners of the locked limits (tt: 1.8 V, 27 C; ss_hot: 1.7 V, 125 C,
-high R and C; ss_cold: 1.7 V, -40 C, high R and C; ff_cold: 1.9 V, -40 C, low R and C), at
-5 MS/s unless it is marked 10 MS/s.
+model. The performance table and the figures at each corner are from ``bash .ci/run`` on a
+clean clone at commit 87d0a92. Unless another figure names its run, it is from ``signoff run
+signoff/tamset.toml`` at commit 3c0c993. Both are at the corners of the locked limits (tt:
+1.8 V, 27 C; ss_hot: 1.7 V, 125 C, high R and C; ss_cold: 1.7 V, -40 C, high R and C;
+ff_cold: 1.9 V, -40 C, low R and C), at 5 MS/s unless a figure is marked 10 MS/s.
 
-Since that run the drawn blocks are simulated from Magic's extraction with the parallel
-fingers of each device joined (each device is its finger with m and mult at the finger count),
-which costs 1.4 to 1.6 times less and moves the settling, gain, noise and phase margins by no
-more than their reading noise, and the held decks integrate with Gear. ``bash .ci/run`` on a clean clone at commit 0498d81 read every
-row of the performance table within its reading noise of the figures below, except two. The
-SFDR at ff_cold reads 73.6 dB at 5 MS/s and 74.4 dB at 10 MS/s, where the SFDR deck's former
-4 us pre-roll reads 73.6 and 73.9 dB on the same netlists, so the 3.6 dB lost at 5 MS/s came with
-the joined netlists; its largest spur lies beside the tone (bin 14), as it did at ff_cold before,
-and its cause is not yet known. The held output common mode reads
-6.14 mV from vcm in held phase 1 at ss_hot, against 5 mV, where the trapezoidal rule had read
-4.45 mV through its ringing. The README gives that run's figures.
+Between the two runs the drawn blocks came to be simulated from Magic's extraction with the
+parallel fingers of each device joined (each device is its finger with m and mult at the
+finger count), the held decks came to integrate with Gear, every OTA finger became 1.08 times
+wider for the 45/55 clock (gm1 2.52 mS at ss_hot, schematic), the CMFB's cmc dummies were
+resized so that the two held phases sit together, and every deck came to read the output
+samples 0.5 ns before clk rises, ahead of the next stage's kick. The design notes give each
+change with its runs.
 
 A user who reruns a bench runs ``make layout`` first, which writes the joined netlists into
 build/layout/, and then ``signoff sim signoff/tamset.toml BENCH --corner CORNER``. In the
-clean-clone run at commit 0498d81 a bench at one corner took from about 30 CPU-seconds (gain)
+clean-clone run at commit 87d0a92 a bench at one corner took from about 30 CPU-seconds (gain)
 to 1.5 CPU-minutes (loop, noise), an SFDR run about 6 CPU-minutes, and the offset deck about
 50 CPU-seconds a sample. The offset deck needs ``--samples 0`` for a single run, since its rows
 carry 30 samples.
@@ -65,7 +62,8 @@ Pins
      - 10 uA bias current into the pin
    * - clk
      - digital in
-     - 5 or 10 MHz, 50% duty, high for phase 1 (sampling), low for phase 2 (amplifying)
+     - 5 or 10 MHz, high for 45% to 55% of the period, high for phase 1 (sampling), low for
+       phase 2 (amplifying)
    * - rst_n
      - digital in
      - asynchronous reset, active low
@@ -92,7 +90,8 @@ Every bench drives the stage as listed here, and the figures hold under these co
    * - temperature
      - -40 to 125 C
    * - clk
-     - 5 or 10 MHz, 50% duty, 0.2 ns edges, through 100 ohm
+     - 5 or 10 MHz, high for 45% to 55% of the period (50% unless stated), 0.2 ns edges,
+       through 100 ohm
    * - vcm
      - 0.9 V through 200 ohm
    * - iref
@@ -131,54 +130,59 @@ limits, and the 10 MS/s SFDR row runs at tt and ff_cold in CI (the other two cor
    * - Sample error against 4.00 x input, share of 1.4 V
      - extracted core
      - 1%
-     - 0.148% (ss_hot)
-     - 0.173% (ss_hot)
+     - 0.176% (ss_hot)
+     - 0.188% (ss_hot)
    * - Settling error after a 1.4 Vpp step: 90 ns into phase 2 at 5 MS/s, where clk rises at
        10 MS/s (44.3 ns into phase 2 at ss_hot)
      - extracted core
      - 0.1%
-     - 0.0026% (ss_cold)
-     - 0.049% (ss_hot)
+     - 0.0036% (ss_cold)
+     - 0.030% (ss_hot)
+   * - Settling error where clk rises, clk high for 55% of the period (project row)
+     - extracted core
+     - 0.1%
+     -
+     - 0.070% (ss_hot)
    * - Settling error 45 ns into phase 2 (stretch row, met)
      - extracted core
      - 0.1%
-     - 0.043% (ss_hot)
+     - 0.026% (ss_hot)
      -
    * - Closed-loop gain
      - extracted core
      - 3.96 to 4.04
-     - 3.989 (ss_hot)
+     - 3.987 (ss_hot)
      -
    * - Closed-loop gain, 30 mismatch samples of the MIM units and transistors
      - extracted core
      - 3.96 to 4.04
-     - 3.988 to 3.993 (tt)
+     - 3.989 to 3.992 (tt)
      -
    * - Phase margin, differential loop
      - extracted core
      - 55 degrees
-     - 84.7 degrees (ff_cold)
+     - 84.0 degrees (ff_cold)
      -
    * - Phase margin, common-mode loop, each phase held
      - extracted core
      - 55 degrees
-     - 95.0 degrees (ss_hot)
+     - 95.5 degrees (ss_hot)
      -
    * - Phase margins in test mode, sense gates closed onto the pad and tester (project rows)
      - extracted core
      - 55 degrees
-     - 99.8 degrees common mode, 104.8 degrees differential (ff_cold)
+     - 100.2 degrees common mode, 106.0 degrees differential (ff_cold)
      -
    * - Sampled output noise, differential, estimate
      - extracted core
      - 600 uV rms at ss_hot
-     - 466 uV rms (ss_hot)
+     - 469 uV rms (ss_hot)
      -
    * - SFDR, 1.4 Vpp output, tone in bin 13 of 128 (507.8 kHz at 5 MS/s, 1.016 MHz at 10 MS/s)
      - extracted core
      - 60 dB
-     - 77.2 dB (ff_cold)
-     - 75.1 dB (ff_cold)
+     - 77.1 dB (ss_hot)
+     - 75.1 dB (ss_hot)
    * - SFDR, tone in bin 61 of 128, ``make sfdr61`` at commit 3c0c993
      - extracted core
      - 60 dB
@@ -187,22 +191,22 @@ limits, and the 10 MS/s SFDR row runs at tt and ff_cold in CI (the other two cor
    * - Input-referred offset, mean and 3 sigma of 30 samples
      - extracted core
      - 15 mV
-     - -4.11 to +4.03 mV (tt)
+     - -4.22 to +3.69 mV (tt)
      -
    * - Power, clocks running (design target 1.5 mW)
      - extracted core
      - 4.5 mW at tt
-     - 1.33 mW (tt)
-     - 1.35 mW (tt)
+     - 1.45 mW (tt)
+     - 1.47 mW (tt)
    * - Start-up from a 1 us supply ramp
      - extracted core
      - 10 us
-     - 2.2 us (tt, ss_hot)
+     - 2.2 us (tt)
      -
    * - Held test-bus drift over 2 us, input-referred (project row)
      - extracted core
      - 0.5 mV
-     - 0.325 mV (ss_hot)
+     - 0.342 mV (ss_hot)
      -
    * - Gain of the sample held in force mode (project row)
      - extracted core
@@ -212,12 +216,12 @@ limits, and the 10 MS/s SFDR row runs at tt and ff_cold in CI (the other two cor
    * - Model against transistors 90 ns into phase 2, share of 1.4 V
      - model and extracted core
      - 0.05%
-     - 0.0215% (ss_hot)
+     - 0.015% (ss_hot)
      -
    * - Model against transistors 45 ns and 20 ns into phase 2 (project rows)
      - model and extracted core
      - 0.04%, 0.06%
-     - 0.0241% (ss_hot), 0.038% (ss_cold)
+     - 0.017% (ss_hot), 0.046% (ss_cold)
      -
    * - Test-mode logic: testbench failures, unknown outputs after reset
      - RTL in Icarus
@@ -241,82 +245,95 @@ The figures at each corner:
      - ss_cold
      - ff_cold
    * - sample error, 5 MS/s / 10 MS/s, %
-     - 0.108 / 0.110
-     - 0.148 / 0.173
-     - 0.095 / 0.099
-     - 0.124 / 0.125
+     - 0.146 / 0.146
+     - 0.176 / 0.188
+     - 0.138 / 0.140
+     - 0.146 / 0.147
    * - settling error at 90 ns / 45 ns, 5 MS/s, %
-     - 0.0017 / 0.0017
-     - 0.0002 / 0.043
-     - 0.0026 / 0.0020
-     - 0.0025 / 0.0064
-   * - settling error where clk rises, 10 MS/s, %
-     - 0.0042
-     - 0.049
-     - 0.0061
-     - 0.0024
+     - 0.0015 / 0.0001
+     - 0.0005 / 0.026
+     - 0.0036 / 0.0023
+     - 0.0002 / 0.0011
+   * - settling error where clk rises, 10 MS/s, clk high 50% / 55%, %
+     - 0.0024 / 0.0047
+     - 0.030 / 0.070
+     - 0.0038 / 0.0082
+     - 0.0017 / 0.0021
    * - gain
-     - 3.991
-     - 3.989
-     - 3.993
+     - 3.990
+     - 3.987
+     - 3.990
      - 3.990
    * - phase margin, differential / common mode (lower phase), degrees
-     - 86.3 / 97.3
-     - 88.5 / 95.0
-     - 90.8 / 96.8
-     - 84.7 / 98.1
+     - 85.7 / 97.5
+     - 87.9 / 95.5
+     - 90.4 / 97.0
+     - 84.0 / 98.4
    * - noise, uV rms (estimate; the row holds at ss_hot)
-     - 409
-     - 466
-     - 363
-     - 368
+     - 412
+     - 469
+     - 366
+     - 371
    * - SFDR, 5 MS/s / 10 MS/s, dB
-     - 89.0 / 82.5
-     - 77.6 / 75.5
-     - 82.4 / 80.0
-     - 77.2 / 75.1
+     - 84.9 / 80.4
+     - 77.1 / 75.1
+     - 85.8 / 81.9
+     - 91.1 / 87.7
    * - start-up, us
      - 2.2
-     - 2.2
      - 2.0
      - 2.0
+     - 2.0
+   * - held output common mode from vcm, phase 2 / phase 1, mV
+     - -0.46 / -0.49
+     - +2.36 / +2.84
+     - +0.07 / +0.53
+     - -2.76 / -2.29
    * - force-mode held gain / bus gain
-     - 3.990 / 3.968
-     - 3.988 / 3.957
-     - 3.989 / 3.966
-     - 3.990 / 3.974
+     - 3.990 / 3.969
+     - 3.988 / 3.959
+     - 3.989 / 3.967
+     - 3.990 / 3.975
 
-The 10 MS/s SFDR at ss_hot and ss_cold is from ``make sfdr10`` at commit 3c0c993, which runs
+The 10 MS/s SFDR at ss_hot and ss_cold is from ``make sfdr10`` at commit f11edba, which runs
 the same deck outside CI. The SFDR deck integrates with Gear, since the trapezoidal rule rang
-in the output common mode (design notes, "Settled check read in the next stage's kick"). With
-Gear the largest spur at ff_cold lies beside the tone (bin 4 at 5 MS/s, bin 14 at 10 MS/s),
-and elsewhere it is the third harmonic (bin 39).
+in the output common mode (design notes, "Settled check read in the next stage's kick"), and
+reads each sample 0.5 ns before clk rises, ahead of the next stage's kick. The largest spur is
+the third harmonic (bin 39) at every corner and rate, except at ss_cold and 10 MS/s, where it
+is the fifth (folded into bin 63).
+
+The stage holds its rows with clk high from 45% to 55% of the period. At 10 MS/s 55% is the
+row above at every corner; at 45% the sampling phase is shorter, and the stage deck read 0.165%
+of sample error at ss_hot and 0.139% at ff_cold with unchanged non-overlap and output-valid
+time (``signoff sim`` at commit e0e0bfc). At 5 MS/s the settling row reads 90 ns into the
+amplifying phase, which lasts about 92 ns at 50%, so a duty above about 52% leaves the error
+to be read where clk rises: at 60% it read 0.0018% there, and at 40% the sample error read
+0.160%, both at ss_hot alone (the same run).
 
 The noise is an estimate. ngspice has no periodic noise analysis, so each phase is run in
 .noise with its switches held, integrated from 1 kHz to 10 GHz, and the two phases are added
 as in the lecture notes "Switched Capacitor Gain Stages" (section "SC Noise Analysis"). The
 phase-1 term is the charge left on the top plates when p1e opens, referred to the output
 through C2 with the OTA input capacitance that the deck measures at its held phase-1 point
-(0.43 pF at ss_hot). The crossings of the specification's ranges, with every block schematic,
-are in the record Crossings (``make crossings`` at commit 83b7fd0). There the noise reads
-520.3 uV at worst (slow_low_passives), and the held common mode misses its 5 mV at two
-crossings, which signoff/pending lists.
+(0.43 pF at ss_hot). The crossings of the specification's ranges, on the same extracted core,
+are in the record Crossings (``make crossings`` at commit f11edba). There the noise reads
+514.6 uV at worst (slow_low_passives), and the held common mode is 3.18 mV from vcm at worst.
 
 Curves
 ------
 
 Output of the stage against 4.00 times the input at tt, and its sample error (extracted core,
-from the stage bench of the run above):
+from the stage bench of the run at commit 3c0c993):
 
 .. image:: plots/stage_tt.png
 
 Settling of the 1.4 Vpp step at ss_hot, error against the final value (extracted core, settle
-bench of the run above):
+bench of the run at commit 3c0c993):
 
 .. image:: plots/settle_ss_hot.png
 
 Spectrum of the 128 samples of a 1.4 Vpp output sine at ss_hot (extracted core, sfdr bench of
-the run above):
+the run at commit 3c0c993):
 
 .. image:: plots/sfdr_ss_hot.png
 
@@ -525,7 +542,7 @@ cover. The error e starts at the whole final value, since phase 1 shorts the out
 ramps at 2 I_slew/C_Ltot while it is well above the linear range and decays with tau inside
 it. The noise is an estimate, as is the noise bench's.
 
-Parameters at each corner, from the model bench of the run above (extracted core); doc/model.rst
+Parameters at each corner, from the model bench of the run at commit 3c0c993 (extracted core); doc/model.rst
 gives every parameter and how each is measured:
 
 .. list-table::
@@ -676,8 +693,8 @@ Layout
 
 The OTA, the CMFB and the capacitor array are drawn in Magic from the kit's device
 generators, one Tcl script a block under layout/. Each has its own configuration of kind
-analog, which at commit 3c0c993 passed DRC, LVS and its row on the extracted block at all four
-corners (``signoff run`` of each):
+analog, which passed DRC, LVS and its row on the extracted block at all four corners in the
+clean-clone run at commit 87d0a92:
 
 .. list-table::
    :header-rows: 1
@@ -687,31 +704,31 @@ corners (``signoff run`` of each):
      - Matching
      - Row on the extracted block
    * - tamset_ota
-     - 61.5 x 75.0 um
+     - 61.5 x 79.5 um
      - input pair interdigitated in common centroid (28 fingers) between the NMOS cascodes,
        with end dummies and a guard ring; sinks and tail in rows of 34 fingers, the fixed and
        cmc sink halves interleaved about the row centre; PMOS sources in two mirrored rows of
        34 fingers
-     - open-loop gain at the terminals with the outputs at vcm: 66.6 dB at worst (ss_hot),
+     - open-loop gain at the terminals with the outputs at vcm: 66.59 dB at worst (ss_hot),
        limit 66 dB
    * - tamset_cmfb
      - 45.5 x 27.1 um
      - capacitors and gates symmetric about the axis of the two outputs, charge dummies on cmc
-       (nfet 0.6 of its gate, pfet equal to its gate)
-     - common-mode correction share 0.653 to 0.655 of the error each period (0.6 to 0.74),
-       cmc moves 42.4 mV at least for 50 mV at the outputs (40 to 60), gate time constant
+       (nfet 0.85 of its gate, pfet 1.125 of its gate)
+     - common-mode correction share 0.653 to 0.656 of the error each period (0.6 to 0.74),
+       cmc moves 45.9 mV at least for 50 mV at the outputs (40 to 60), gate time constant
        4.58 ns at worst (ss_cold, limit 9.5 ns)
    * - tamset_caps
      - 124.4 x 102.7 um
      - C1 and C2 units in common centroid with a full ring of dummy units, both sides routed
        alike
-     - C1/C2 ratio error 0.0025% at worst (ff_cold), limit 0.4%
+     - C1/C2 ratio error 0.0047% at worst (ff_cold), limit 0.4%
 
 The extracted array is about 4.5% above the schematic in each capacitor (Magic extracts about
 22.5 fF between the plates of each unit besides the MIM device), which leaves the ratio
 unchanged. The plots are from ``make layout-plots`` (flow/layout_png.py), the OTA at commit
-f1466c8, the CMFB at commit f9cd1c3 and the array at commit 3e5c52b, whose layouts are
-unchanged since.
+87d0a92 (every finger 1.08 times its former width), the CMFB at commit 259843f (its resized
+dummies) and the array at commit 3e5c52b, whose layouts are unchanged since.
 
 .. image:: plots/layout_ota.png
 

@@ -893,7 +893,9 @@ not. The output common mode and the supply current over the record showed no dri
 Every deck now reads the stage's output samples 0.5 ns before clk rises, as the settled check
 already did. The sample error moves with it, from 0.138% to 0.146% at ff_cold and from 0.160%
 to 0.176% at ss_hot (stage deck, ``signoff sim`` at commit 81ef35a against the run at
-e0e0bfc).
+e0e0bfc). In the clean-clone CI run at commit 87d0a92 the SFDR at ff_cold reads 91.1 dB at 5
+MS/s and 87.7 dB at 10 MS/s, and the lowest is at ss_hot: 77.1 dB at 5 MS/s and 75.1 dB at 10
+MS/s (``make sfdr10`` at commit f11edba).
 
 Crossings on the extracted views
 --------------------------------

@@ -343,7 +343,7 @@ name.
        4.17 mV (ff_cold, phase 2); common-mode phase margin 95.0 degrees at worst;
        held_op_saturation 60.3 mV at worst (ff_cold, schematic). Open: with every block
        schematic the crossings miss the 5 mV at slow_cold (6.23 mV) and fast_high_passives
-       (5.29 mV), listed in signoff/pending.
+       (5.29 mV), listed in signoff/pending until row Z2 mended it.
    * - Y12
      - Resized netlists leave the fault patches stale.
      - serious

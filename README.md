@@ -31,78 +31,78 @@ inject no signal-dependent charge.
 
 ## Results
 
-Every figure below is from `bash .ci/run` on a clean clone at commit 0498d81, in which the OTA,
+Every figure below is from `bash .ci/run` on a clean clone at commit 87d0a92, in which the OTA,
 the CMFB and the capacitor array are simulated from their layouts, extracted by Magic with
 capacitance only and with the parallel fingers of each device joined, and the bias, switches,
 clock generator, test multiplexer and logic from their schematics with estimated wire loads
 (marked "extracted core"). The 10 MS/s SFDR at ss_hot and ss_cold is from `make sfdr10` at
-commit 3c0c993, before the fingers were joined. The model rows compare the behavioural model
-with the extracted core. Limits are the specification's, and rows marked (project) are the
-project's own, the 10 MS/s rows among them.
+commit f11edba. The model rows compare the behavioural model with the extracted core. Limits
+are the specification's, and rows marked (project) are the project's own, the 10 MS/s rows
+among them.
 
 | Figure | Source | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| sample error against 4.00 x input, % of 1.4 V | extracted core | 1 | 0.106 | 0.141 | 0.089 | 0.141 |
-| sample error at 10 MS/s, % of 1.4 V (project) | extracted core | 1 | 0.131 | 0.175 | 0.122 | 0.129 |
-| settling error at 90 ns, 1.4 Vpp step, % | extracted core | 0.1 | 0.0015 | 0.0004 | 0.0024 | 0.0003 |
-| settling error at 45 ns (stretch), % | extracted core | 0.1 | 0.0010 | 0.041 | 0.0015 | 0.0019 |
-| settling error where clk rises at 10 MS/s, % (project) | extracted core | 0.1 | 0.0034 | 0.047 | 0.0058 | 0.0015 |
-| closed-loop gain, V/V | extracted core | 3.96 to 4.04 | 3.991 | 3.989 | 3.993 | 3.990 |
+| sample error against 4.00 x input, % of 1.4 V | extracted core | 1 | 0.146 | 0.176 | 0.138 | 0.146 |
+| sample error at 10 MS/s, % of 1.4 V (project) | extracted core | 1 | 0.146 | 0.188 | 0.140 | 0.147 |
+| settling error at 90 ns, 1.4 Vpp step, % | extracted core | 0.1 | 0.0015 | 0.0005 | 0.0036 | 0.0002 |
+| settling error at 45 ns (stretch), % | extracted core | 0.1 | 0.0001 | 0.026 | 0.0023 | 0.0011 |
+| settling error where clk rises at 10 MS/s, % (project) | extracted core | 0.1 | 0.0024 | 0.030 | 0.0038 | 0.0017 |
+| the same with clk high for 55% of the period, % (project) | extracted core | 0.1 | 0.0047 | 0.070 | 0.0082 | 0.0021 |
+| closed-loop gain, V/V | extracted core | 3.96 to 4.04 | 3.990 | 3.987 | 3.990 | 3.990 |
 | gain, 30 mismatch samples, V/V | extracted core | 3.96 to 4.04 | 3.989 to 3.992 | | | |
-| phase margin, differential loop, degrees | extracted core | 55 | 85.9 | 88.1 | 90.5 | 84.3 |
-| phase margin, common-mode loop, lower held phase, degrees | extracted core | 55 | 97.3 | 95.0 | 96.9 | 98.1 |
-| phase margins in test mode, differential / common mode, degrees | extracted core | 55 | 114.0 / 105.6 | 127.3 / 114.1 | 129.7 / 126.0 | 104.8 / 99.8 |
-| sampled output noise, estimate, uV rms | extracted core | 600 at ss_hot | 409 | 466 | 362 | 368 |
-| SFDR, 1.4 Vpp, bin 13 of 128, dB | extracted core | 60 | 87.3 | 78.1 | 82.7 | 73.6 |
-| SFDR at 10 MS/s, bin 13 of 128, dB (project) | extracted core | 60 | 81.8 | 75.5 | 80.0 | 74.4 |
-| input-referred offset, mean and 3 sigma of 30 samples, mV | extracted core | 15 | -4.32 to +3.79 | | | |
-| power, clocks running, 5 MS/s / 10 MS/s, mW | extracted core | 4.5 at tt | 1.33 / 1.35 | | | |
-| start-up from a 1 us supply ramp, us | extracted core | 10 | 2.2 | 2.2 | 2.0 | 2.0 |
-| output valid after clk rises (p2 falls), ns | extracted core | | 1.13 | 1.55 | 1.42 | 0.84 |
-| held common mode, worse phase, from vcm, mV (project) | extracted core | 5 | 4.46 | **6.14** | 3.54 | 4.54 |
-| held test-bus drift over 2 us at 125 C, input-referred, mV (project) | extracted core | 0.5 | | 0.349 | | |
-| gain of the sample held in force mode (project) | extracted core | 3.96 to 4.04 | 3.990 | 3.988 | 3.989 | 3.991 |
-| model against transistors at 90 ns, % of 1.4 V | model, extracted core | 0.05 | 0.004 | 0.013 | 0.001 | 0.002 |
-| model against transistors at 45 ns, % of 1.4 V (project) | model, extracted core | 0.04 | 0.006 | 0.016 | 0.0001 | 0.001 |
-| model against transistors at 20 ns, % of 1.4 V (project) | model, extracted core | 0.06 | 0.012 | 0.025 | 0.048 | 0.001 |
+| phase margin, differential loop, degrees | extracted core | 55 | 85.7 | 87.9 | 90.4 | 84.0 |
+| phase margin, common-mode loop, lower held phase, degrees | extracted core | 55 | 97.5 | 95.5 | 97.0 | 98.4 |
+| phase margins in test mode, differential / common mode, degrees | extracted core | 55 | 116.0 / 106.3 | 130.2 / 115.2 | 126.3 / 127.7 | 106.0 / 100.2 |
+| sampled output noise, estimate, uV rms | extracted core | 600 at ss_hot | 412 | 469 | 366 | 371 |
+| SFDR, 1.4 Vpp, bin 13 of 128, dB | extracted core | 60 | 84.9 | 77.1 | 85.8 | 91.1 |
+| SFDR at 10 MS/s, bin 13 of 128, dB (project) | extracted core | 60 | 80.4 | 75.1 | 81.9 | 87.7 |
+| input-referred offset, mean and 3 sigma of 30 samples, mV | extracted core | 15 | -4.22 to +3.69 | | | |
+| power, clocks running, 5 MS/s / 10 MS/s, mW | extracted core | 4.5 at tt | 1.45 / 1.47 | | | |
+| start-up from a 1 us supply ramp, us | extracted core | 10 | 2.2 | 2.0 | 2.0 | 2.0 |
+| output valid after clk rises (p2 falls), ns | extracted core | | 1.13 | 1.57 | 1.44 | 0.85 |
+| held common mode, worse phase, from vcm, mV (project) | extracted core | 5 | 0.49 | 2.84 | 0.53 | 2.76 |
+| held test-bus drift over 2 us at 125 C, input-referred, mV (project) | extracted core | 0.5 | | 0.342 | | |
+| gain of the sample held in force mode (project) | extracted core | 3.96 to 4.04 | 3.990 | 3.988 | 3.989 | 3.990 |
+| model against transistors at 90 ns, % of 1.4 V | model, extracted core | 0.05 | 0.006 | 0.015 | 0.0002 | 0.0008 |
+| model against transistors at 45 ns, % of 1.4 V (project) | model, extracted core | 0.04 | 0.007 | 0.017 | 0.001 | 0.002 |
+| model against transistors at 20 ns, % of 1.4 V (project) | model, extracted core | 0.06 | 0.010 | 0.033 | 0.046 | 0.005 |
 | test-mode logic: testbench failures, unknown outputs after reset | RTL in Icarus | 0, 0 | 0, 0 | | | |
 | test-mode logic: routing violations, setup and hold slack at a 100 ns clock, ns | OpenROAD, slow and fast | 0, >= 0, >= 0 | 0, 8.96, 0.26 | | | |
 
 The noise limit and the power limit hold at the corner named. The noise at the other corners
 is printed by the same bench and gates nothing. The stage settles to 0.1% within 45 ns at every
-corner, so the same block, pins and bias serve 5 and 10 MS/s. The OTA's device-level rows
+corner, so the same block, pins and bias serve 5 and 10 MS/s, and at 10 MS/s it still does
+with clk high for 55% of the period (a 45/55 clock source). The OTA's device-level rows
 (open-loop gain, headroom, gm1 of at least 2.14 mS, offset) are from the schematic in
 `signoff run signoff/tamset_devices.toml`, and each drawn block has its own configuration with
 DRC, LVS and one row on the extracted block (signoff/tamset_ota.toml, tamset_cmfb.toml,
 tamset_caps.toml); the datasheet gives their figures. The crossings of the specification's
-ranges are recorded in the document Crossings. The behavioural model (tamset/model.py) is
-compared with the transistors at every corner by the model bench, and the test-mode logic is
-signed off on its own by the logic bench (Icarus testbench and reset test) and the flow bench
-(the kit's stock OpenROAD flow).
+ranges are recorded in the document Crossings, on the same extracted core. The behavioural
+model (tamset/model.py) is compared with the transistors at every corner by the model bench,
+and the test-mode logic is signed off on its own by the logic bench (Icarus testbench and
+reset test) and the flow bench (the kit's stock OpenROAD flow).
 
-One row is not met. The held common mode, in bold, misses its 5 mV at ss_hot in held phase 1
-(6.14 mV). Earlier runs read 4.45 mV there because the held decks integrated with the
-trapezoidal rule, whose ringing moved that reading by about 2 mV; the held decks now use Gear,
-which reads the same at a 0.5 and a 0.1 ns step. The rows loop_op_common_mode and
-noise_op_common_mode therefore stand in signoff/pending, which CI prints, and
-`signoff run signoff/tamset.toml` ends SIGNOFF OPEN; every other configuration ends SIGNOFF PASS.
-signoff/pending also holds the same row of the crossings record, with every block schematic.
+Every configuration ends SIGNOFF PASS, and signoff/pending is empty. The output samples are
+read 0.5 ns before clk rises, ahead of the next stage's kick, so the sample errors and SFDR
+above are not comparable one for one with runs before commit 81ef35a (design notes, "SFDR
+samples read on the next stage's kick").
 
 ### Cost of CI
 
 `.ci/run` prints the wall time and the CPU time (user and system) of `make test`. At commit
-0498d81 on 8 cores shared with other simulations it took 21.5 minutes and 114.8
-CPU-minutes, and at commit 2bbb25c (documents changed only) on an otherwise idle 8-core machine
-16.2 minutes and 99.3 CPU-minutes, about 50 minutes on a 2-core machine. At commit fec4381, before the fingers were
-joined and the records shortened, the stage configuration alone took 284 CPU-minutes on 4 cores
-shared with other runs and stopped when its 10 MS/s SFDR run at ff_cold reached signoff's
-30-minute time-out, and an earlier clean-clone run on an idle 8-core machine took 37.2 minutes
-and about 230 CPU-minutes. The cost of each bench group is in the design notes.
+87d0a92, on an 8-core machine running no other simulation, it took 16.5 minutes and 101.9
+CPU-minutes, about 50 minutes on a 2-core machine. At commit 0498d81, before the OTA was scaled
+for the 45/55 clock, it took 21.5 minutes and 114.8 CPU-minutes on 8 cores shared with other
+simulations. At commit fec4381, before the fingers were joined and the records shortened, the
+stage configuration alone took 284 CPU-minutes on 4 cores shared with other runs and stopped
+when its 10 MS/s SFDR run at ff_cold reached signoff's 30-minute time-out, and an earlier
+clean-clone run on an idle 8-core machine took 37.2 minutes and about 230 CPU-minutes. The
+cost of each bench group is in the design notes.
 
 Layout of the drawn core (Magic, from the kit's device generators; plots by
 `make layout-plots`):
 
-| OTA, 61.5 x 75.0 um | CMFB, 45.5 x 27.1 um | capacitor array, 124.4 x 102.7 um |
+| OTA, 61.5 x 79.5 um | CMFB, 45.5 x 27.1 um | capacitor array, 124.4 x 102.7 um |
 |---|---|---|
 | ![OTA](doc/plots/layout_ota.png) | ![CMFB](doc/plots/layout_cmfb.png) | ![array](doc/plots/layout_caps.png) |
 
