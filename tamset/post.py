@@ -159,14 +159,14 @@ def following(times, after):
     return times[index]
 
 
-# outputs are read this far ahead of the clk rise
-COMMON_MODE_LEAD = 0.5e-9
+# the outputs and their common mode are read this far ahead of the clk rise
+READ_LEAD = 0.5e-9
 
 
 def end_of_phase2_samples(table, edges, start, stop):
     """Differential output at the end of each amplifying phase, with the input sampled before it.
 
-    The output is read COMMON_MODE_LEAD ahead of where clk rises, the instant at which the next
+    The output is read READ_LEAD ahead of where clk rises, the instant at which the next
     stage opens its sampling gate, because at ff_cold that stage's gates kick the output within
     the clk edge, and a reading on the edge followed where the simulator put its points (about
     0.4 mV rms over the SFDR record, with its largest spur in no harmonic's bin). The input is
@@ -181,7 +181,7 @@ def end_of_phase2_samples(table, edges, start, stop):
     if np.any(read > following(edges["p2_fall"], sample_fall)):
         raise MeasurementError("p2 fell before clk rose")
     vid = measure.value_at(table["time"], table["vid"], sample_fall)
-    vod = measure.value_at(table["time"], table["vod"], read - COMMON_MODE_LEAD)
+    vod = measure.value_at(table["time"], table["vod"], read - READ_LEAD)
     return sample_fall, read, vid, vod
 
 
@@ -327,7 +327,6 @@ def gain():
     emit("gain", (vod[high].mean() - vod[low].mean()) / (vid[high].mean() - vid[low].mean()))
 
 
-
 def settled_at_start(table, edges, start, again, period):
     """Output common mode and mean supply current at the record start against a later sample.
 
@@ -338,7 +337,7 @@ def settled_at_start(table, edges, start, again, period):
     between two like instants of the SFDR record at 100 ns and tt).
     """
     read = following(edges["clk_rise"], np.array([start, again]))
-    common = measure.value_at(table["time"], table["voc"], read - COMMON_MODE_LEAD)
+    common = measure.value_at(table["time"], table["voc"], read - READ_LEAD)
     current = measure.period_mean(table["time"], table["isupply"], period, read)
     common_shift = 1e3 * abs(common[0] - common[1])
     supply_shift = 100 * abs(current[0] - current[1]) / abs(current[1])
