@@ -106,9 +106,10 @@ Every bench drives the stage as listed here, and the figures hold under these co
      - 5 pF of pad and a tester input of 1 Mohm in parallel with 10 pF on each of atp and atn
 
 The phases are defined once the supply has reached its range. During a slow supply ramp the
-clock generator can lag clk and let p1 and p2 overlap for a few nanoseconds near 1.1 V (a
-50 us ramp at ss_cold with rst_n still low, a run made for the design review at commit
-4d7ad88), and the stage then settles within 0.4 us of the end of the ramp. Samples taken before that must be discarded.
+clock generator can lag clk and let p1 and p2 overlap near 1.1 V, which connects vip and vin to
+each other and to vop and von through the switches (a 50 us ramp at ss_cold with rst_n still
+low, a run made for the design review at commit 4d7ad88), and the stage then settles within
+0.4 us of the end of the ramp. Samples taken before that must be discarded.
 
 Performance
 -----------

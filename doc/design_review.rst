@@ -315,7 +315,7 @@ name.
      - Period, record and count taken from the deck.
      - tests/test_post.py at both rates; every 10 MS/s row.
    * - Y8
-     - During a 50 us supply ramp at ss_cold p1 and p2 overlap for a few nanoseconds.
+     - During a 50 us supply ramp at ss_cold p1 and p2 overlap near 1.1 V.
      - minor
      - None in the circuit. The datasheet states that the phases are defined from the end of
        the supply ramp, and the start-up bench reads from the end of its ramp.
